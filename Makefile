@@ -1,0 +1,91 @@
+# swpecl: build and sign off the library.   make        (venv, layouts, views, sign-off)
+#                                           make test   (sign-off, then the test suite)
+SHELL := bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+export PDK_ROOT := /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+export JOBS ?= $(shell nproc)
+export TMPDIR ?= /tmp
+
+PY312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+VENV := .venv
+PY := $(VENV)/bin/python
+UV_VERSION := 0.13.15
+STAMP := build/stamp
+CELLS ?=
+
+SOURCES := $(wildcard swpecl/*.py swpecl/cells/*.py tech/*.py)
+VIEW_SRC := $(wildcard swpecl/views/*.py) $(wildcard cdl/*.cdl)
+SIGNOFF_SRC := $(wildcard swpecl/signoff/*.py) tech/swpecl_rules.drc
+
+.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean \
+        char pvt mc demo speed picture
+
+all: signoff
+
+# --- Python 3.12 venv, pinned --------------------------------------------------------
+venv: $(VENV)/.ok
+$(VENV)/.ok: requirements.lock
+	@test -x "$(PY312)" || { echo "swpecl: Python 3.12 not found: set PY312=/path/to/python3.12"; exit 2; }
+	rm -rf $(VENV)
+	$(PY312) -m venv $(VENV)
+	$(VENV)/bin/pip install -q uv==$(UV_VERSION)
+	VIRTUAL_ENV=$(CURDIR)/$(VENV) $(VENV)/bin/uv pip install -q -r requirements.lock
+	VIRTUAL_ENV=$(CURDIR)/$(VENV) $(VENV)/bin/uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+# --- layouts and views -------------------------------------------------------------------
+build: $(STAMP)/gds
+$(STAMP)/gds: $(VENV)/.ok $(SOURCES)
+	$(PY) -m swpecl.build $(CELLS)
+	mkdir -p $(STAMP) && touch $@
+
+views: $(STAMP)/views
+$(STAMP)/views: $(STAMP)/gds $(VIEW_SRC)
+	$(PY) -m swpecl.views.lef
+	$(PY) -m swpecl.views.verilog
+	touch $@
+
+# --- sign-off: each step writes build/signoff/<step>/<CELL>.json -----------------------
+drc lvs rules pex bench: $(STAMP)/views
+	$(PY) -m swpecl.signoff.$@ $(CELLS)
+
+abut: $(STAMP)/views
+	$(PY) -m swpecl.signoff.abut
+
+bench: pex
+
+# every step runs even after a failure, so the report shows them all; then fail
+signoff: $(STAMP)/views
+	rc=0
+	for step in drc lvs rules abut pex bench kit_compare; do
+	  echo "== $$step"; $(PY) -m swpecl.signoff.$$step || rc=1
+	done
+	$(PY) -m swpecl.signoff.report
+	exit $$rc
+
+report:
+	$(PY) -m swpecl.signoff.report
+
+test: signoff
+	$(PY) -m pytest -q tests
+
+# 2-core figure for reports/signoff.md: the whole `make` with a warm venv
+speed: $(VENV)/.ok
+	rm -rf build
+	start=$$(date +%s)
+	JOBS=2 taskset -c 0,1 $(MAKE) --no-print-directory all
+	$(PY) -m swpecl.signoff.report --speed $$(( $$(date +%s) - start ))
+
+picture: $(STAMP)/gds
+	for c in $$($(PY) -c "from swpecl.cells import CELLS; print(*CELLS)"); do $(PY) -m swpecl.views.picture $$c; done
+
+char pvt mc demo:
+	@echo "make $@: not in this release (Liberty, corners and the demonstrator come with later issues)"; exit 2
+
+clean:
+	rm -rf build

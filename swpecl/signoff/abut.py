@@ -1,0 +1,200 @@
+"""Abutment: every cell beside every cell, in R0 and MY, in R0 and MX rows; rows in LVS.
+
+    python -m swpecl.signoff.abut [--drc] [--lvs]
+
+DRC: one layout, build/abut/rows.gds, of four stacked rows sharing rails. Each row is an
+Eulerian circuit of the complete directed graph on the cells (self-loops too), so every
+ordered pair (A, B), A == B included, stands side by side once a row:
+  row 0  R0 row, every cell R0          row 1  MX row, every cell MX+MY (R180)
+  row 2  R0 row, cells alternate R0/MY  row 3  MX row, cells alternate MX/R180
+Rows 0/1 share the VDD rail, 1/2 the VSS rail, 2/3 the VDD rail. One kit DRC run.
+
+LVS: the kit compares nothing for a cell without devices, so each filler and TAP is
+checked in a row where an INV_X1's body and rails reach a TAP only through it:
+  [TAP, INV_X1, FILLn, INV_X1] and [INV_X1, TAP]  against a flat netlist in which VPB is VDD
+and VNB is VSS. An open rail, a short, or a TAP that ties nothing fails. (A cut tie ring
+does not: the well and substrate still connect the bodies; the project deck sees rings.)
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from swpecl import BUILD, ROOT
+from swpecl.cells import CELLS
+from swpecl.signoff.common import Result, SIGNOFF, exit_code, jobs, need_kit, parallel, timed
+from swpecl.signoff.drc import kit_drc
+from swpecl.signoff.lvs import has_devices, kit_lvs
+from swpecl.util import write_atomic
+from swpecl.build import write_gds
+from tech import row as T
+
+OUT = BUILD / "abut"
+TEXT_LAYERS = [(8, 25), (10, 25), (30, 25)]
+
+
+def euler_sequence(names: list[str]) -> list[str]:
+    """A closed walk using every ordered pair (a, b) of names exactly once (Hierholzer)."""
+    left = {a: list(reversed(names)) for a in names}
+    stack, walk = [names[0]], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def load_cells(names, sources: dict[str, Path] | None = None) -> tuple[kdb.Layout, dict[str, kdb.Cell]]:
+    """The cells' layouts in one Layout; sources overrides a cell's GDS (a damaged copy)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cells = {}
+    for n in names:
+        src = kdb.Layout()
+        src.read(str((sources or {}).get(n, BUILD / "gds" / f"{n}.gds")))
+        cells[n] = ly.create_cell(n)
+        cells[n].copy_tree(src.cell(n))
+    return ly, cells
+
+
+def width_dbu(cell: kdb.Cell, ly: kdb.Layout) -> int:
+    return cell.bbox_per_layer(ly.layer(189, 4)).width()
+
+
+def place_row(top: kdb.Cell, ly: kdb.Layout, cells: dict, seq: list[str], r: int,
+              alternate: bool) -> None:
+    """Row r: R0 rows (even r) have VSS at y = r*H; MX rows (odd r) are mirrored in y."""
+    h = T.nm(T.ROW_H)
+    x = 0
+    for i, name in enumerate(seq):
+        c = cells[name]
+        w = width_dbu(c, ly)
+        my = alternate and i % 2 == (1 if r % 2 == 0 else 0)
+        if r % 2 == 1:
+            my = my if alternate else True
+        if r % 2 == 0:
+            t = kdb.Trans(kdb.Trans.M90, x + w, r * h) if my else kdb.Trans(x, r * h)
+        else:
+            t = kdb.Trans(kdb.Trans.R180, x + w, (r + 1) * h) if my else kdb.Trans(kdb.Trans.M0, x, (r + 1) * h)
+        top.insert(kdb.CellInstArray(c.cell_index(), t))
+        x += w
+
+
+def rows_gds(names: list[str]) -> Path:
+    ly, cells = load_cells(names)
+    top = ly.create_cell("ABUT_ROWS")
+    seq = euler_sequence(names)
+    for r in range(4):
+        place_row(top, ly, cells, seq, r, alternate=r >= 2)
+    path = OUT / "rows.gds"
+    write_gds(ly, path)
+    return path
+
+
+# --- LVS of device-less cells in rows ------------------------------------------------------
+
+
+def parse_cdl(path: Path) -> tuple[list[str], list[list[str]]]:
+    """Ports and device lines (split) of the one .SUBCKT in a hand CDL."""
+    ports, devs = [], []
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if not w or line.startswith("*"):
+            continue
+        if w[0].upper() == ".SUBCKT":
+            ports = w[2:]
+        elif w[0][0].upper() == "M":
+            devs.append(w)
+    return ports, devs
+
+
+def flat_row_netlist(name: str, seq: list[str], nets: dict[int, dict[str, str]]) -> str:
+    """A flat .SUBCKT of the row: each cell's devices with its ports renamed per nets[i]."""
+    body, ports = [], set()
+    for i, cell in enumerate(seq):
+        cports, devs = parse_cdl(ROOT / "cdl" / f"{cell}.cdl")
+        for d in devs:
+            conn = [nets[i].get(n, n) if n in cports else f"i{i}_{n}" for n in d[1:5]]
+            body.append(" ".join([f"{d[0]}_{i}"] + conn + d[5:]))
+        ports |= {nets[i].get(p, p) for p in cports}
+    return "\n".join([f"* row {' '.join(seq)}: VPB is VDD and VNB is VSS through TAP",
+                      f".SUBCKT {name} {' '.join(sorted(ports))}", *body, f".ENDS {name}", ""])
+
+
+def row_lvs_case(dut: str) -> tuple[str, list[str]]:
+    seq = ["INV_X1", "TAP"] if dut == "TAP" else ["TAP", "INV_X1", dut, "INV_X1"]
+    return f"ROW_{dut}", seq
+
+
+def build_row_case(dut: str, sources: dict[str, Path] | None = None) -> tuple[Path, Path, str]:
+    """Flat row layout with only the row's own labels, and its flat netlist."""
+    name, seq = row_lvs_case(dut)
+    ly, cells = load_cells(set(seq), sources)
+    pins = {n: pin_points(ly, c) for n, c in cells.items()}
+    for c in cells.values():
+        for lay in TEXT_LAYERS:
+            c.shapes(ly.layer(*lay)).clear()
+    top = ly.create_cell(name)
+    text = top.shapes(ly.layer(8, 25))
+    x, nets, k = 0, {}, 0
+    for i, cname in enumerate(seq):
+        c = cells[cname]
+        top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x, 0)))
+        nets[i] = {"VPB": "VDD", "VNB": "VSS"}
+        if cname == "INV_X1":
+            k += 1
+            nets[i].update(A=f"A{k}", Y=f"Y{k}")
+            for pin, (px, py) in pins[cname].items():
+                text.insert(kdb.Text(nets[i][pin], kdb.Trans(x + px, py)))
+        x += width_dbu(c, ly)
+    top.flatten(True)
+    text.insert(kdb.Text("VSS", kdb.Trans(T.nm(T.SITE_W / 2), 0)))
+    text.insert(kdb.Text("VDD", kdb.Trans(T.nm(T.SITE_W / 2), T.nm(T.ROW_H))))
+    out = OUT if not sources else Path(next(iter(sources.values()))).parent
+    gds, cdl = out / f"{name}.gds", out / f"{name}.cdl"
+    write_gds(ly, gds)
+    write_atomic(cdl, flat_row_netlist(name, seq, nets))
+    return gds, cdl, name
+
+
+def pin_points(ly: kdb.Layout, c: kdb.Cell) -> dict[str, tuple[int, int]]:
+    """Label positions of a cell's signal pins."""
+    return {s.text.string: (s.text.x, s.text.y) for s in c.shapes(ly.layer(8, 25)).each()
+            if s.is_text() and s.text.string not in ("VDD", "VSS", "VPB", "VNB")}
+
+
+def empty_cells() -> list[str]:
+    return [n for n in CELLS if not has_devices(ROOT / "cdl" / f"{n}.cdl")]
+
+
+def check_row_lvs(dut: str) -> Result:
+    def go():
+        gds, cdl, name = build_row_case(dut)
+        return kit_lvs(gds, cdl, name, SIGNOFF / "abut_lvs" / dut)
+    return timed(go, dut, "abut_lvs")
+
+
+def check_rows_drc() -> Result:
+    def go():
+        gds = rows_gds(list(CELLS))
+        return kit_drc(gds, "ABUT_ROWS", SIGNOFF / "abut_drc" / "rows", mp=jobs())
+    return timed(go, "ROWS", "abut_drc")
+
+
+def main(argv: list[str]) -> int:
+    need_kit()
+    which = set(argv) or {"--drc", "--lvs"}
+    results = []
+    if "--lvs" in which:
+        results += parallel(empty_cells(), check_row_lvs, "rowlvs")
+    if "--drc" in which:
+        results += parallel(["ROWS"], lambda _: check_rows_drc(), "rowdrc")
+    return exit_code(results) if results else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,56 @@
+"""Kit DRC (run_drc.py --no_density) on every cell alone: build/signoff/drc/<CELL>.json.
+
+    python -m swpecl.signoff.drc [CELL ...]
+
+--no_density is the one option that drops rules, and only the chip-level density deck.
+Pass means exit code 0, the log's "KLayout DRC Check Passed" and an empty report.
+"""
+from __future__ import annotations
+
+import sys
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from swpecl import BUILD
+from swpecl.cells import select
+from swpecl.signoff.common import KIT_PY, RUN_DRC, SIGNOFF, exit_code, need_kit, parallel, run, show, timed
+
+
+def lyrdb_counts(path: Path) -> Counter:
+    """Violations per rule in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    return Counter((it.findtext("category") or "?").strip("'") for it in root.iter("item"))
+
+
+def kit_drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> tuple[bool, str, str]:
+    if not gds.exists():
+        return False, f"{gds} missing: run make build", ""
+    cmd = [KIT_PY, str(RUN_DRC), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+           "--no_density", f"--mp={mp}"]
+    rc = run(cmd, run_dir / "drc.log")
+    log = (run_dir / "drc.log").read_text(errors="replace")
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    counts = sum((lyrdb_counts(p) for p in dbs), Counter())
+    ok = rc == 0 and "KLayout DRC Check Passed" in log and dbs and not counts
+    if ok:
+        detail = "clean"
+    elif counts:
+        detail = ", ".join(f"{k} x{v}" for k, v in counts.most_common(6))
+    else:
+        detail = f"exit {rc}, no verdict in {run_dir / 'drc.log'}"
+    return bool(ok), detail, show(cmd)
+
+
+def check(cell) -> object:
+    gds = BUILD / "gds" / f"{cell.name}.gds"
+    return timed(lambda: kit_drc(gds, cell.name, SIGNOFF / "drc" / cell.name), cell.name, "drc")
+
+
+def main(argv: list[str]) -> int:
+    need_kit()
+    return exit_code(parallel(select(" ".join(argv)), check, "drc"))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
