@@ -11,7 +11,8 @@ export PYTHONPATH := $(CURDIR)
 export JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-PY312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+PY312 ?= $(shell for p in /root/.pyenv/versions/3.12*/bin/python python3.12; do \
+             $$p -c 'import sys; assert sys.version_info[:2] == (3, 12)' 2>/dev/null && { command -v $$p; break; }; done)
 VENV := .venv
 PY := $(VENV)/bin/python
 UV_VERSION := 0.13.15
@@ -30,7 +31,7 @@ all: signoff
 # --- Python 3.12 venv, pinned --------------------------------------------------------
 venv: $(VENV)/.ok
 $(VENV)/.ok: requirements.lock
-	@test -x "$(PY312)" || { echo "swpecl: Python 3.12 not found: set PY312=/path/to/python3.12"; exit 2; }
+	@test -n "$(PY312)" || { echo "swpecl: Python 3.12 not found: set PY312=/path/to/python3.12"; exit 2; }
 	rm -rf $(VENV)
 	$(PY312) -m venv $(VENV)
 	$(VENV)/bin/pip install -q uv==$(UV_VERSION)
