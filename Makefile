@@ -61,18 +61,21 @@ abut: $(STAMP)/views
 bench: pex
 
 # every step runs even after a failure, so the report shows them all; then fail
-signoff: $(STAMP)/views
+signoff: $(STAMP)/signoff
+$(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl)
 	rc=0
 	for step in drc lvs rules abut pex bench kit_compare; do
-	  echo "== $$step"; $(PY) -m swpecl.signoff.$$step || rc=1
+	  t=$$SECONDS; echo "== $$step"; $(PY) -m swpecl.signoff.$$step || rc=1
+	  echo "== $$step: $$((SECONDS - t)) s"
 	done
 	$(PY) -m swpecl.signoff.report
+	[ $$rc = 0 ] && touch $@
 	exit $$rc
 
 report:
 	$(PY) -m swpecl.signoff.report
 
-test: signoff
+test: $(STAMP)/signoff
 	$(PY) -m pytest -q tests
 
 # 2-core figure for reports/signoff.md: the whole `make` with a warm venv

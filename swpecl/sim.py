@@ -7,7 +7,6 @@ Every instance binds ports by name, since kpex, the CDL and the kit order them a
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -70,8 +69,11 @@ def models(corner: str = "tt") -> str:
 def run(deck: str, tag: str, timeout: int = 600) -> dict[str, float]:
     """Run a deck (with a .control block that prints measurements); measurements by name."""
     work = SIM / "runs"
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, work / ".spiceinit")
+    # ngspice reads .spiceinit from the deck's folder: the kit's, and one thread a process
+    # (its OpenMP threads spin against each other when many decks run at once)
+    init, text = work / ".spiceinit", SPICEINIT.read_text() + "\nset num_threads=1\n"
+    if not init.exists() or init.read_text() != text:
+        write_atomic(init, text)
     cir = work / f"{tag}.cir"
     write_atomic(cir, deck)
     ngspice = need("ngspice", "install ngspice 45 (apt-get install ngspice)")

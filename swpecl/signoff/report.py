@@ -31,19 +31,24 @@ def mark(step: str, cell: str) -> str:
 
 
 def command(step: str, cell: str) -> str:
+    """A step's command for any cell (<CELL>), with the core count as the user's $JOBS."""
     r = load(step, cell)
-    return r.command.replace(cell, "<CELL>") if r and r.command else ""
+    if not (r and r.command):
+        return ""
+    cmd = re.sub(r"--mp=\d+", "--mp=$JOBS", r.command) if "--mp=1" not in r.command else r.command
+    return cmd if cell == "ROWS" else cmd.replace(cell, "<CELL>")
 
 
 def tool_versions() -> str:
-    def ver(cmd):
+    def ver(cmd, pattern):
         try:
-            return subprocess.run(cmd, capture_output=True, text=True, timeout=30).stdout.strip().splitlines()[0]
-        except (OSError, IndexError, subprocess.TimeoutExpired):
-            return "not found"
+            out = subprocess.run(cmd, capture_output=True, text=True, timeout=30).stdout
+        except (OSError, subprocess.TimeoutExpired):
+            return f"{cmd[0]} not found"
+        m = re.search(pattern, out)
+        return m.group(0) if m else cmd[0]
     kit = (KIT / "libs.tech/klayout/tech/drc/run_drc.py").exists()
-    return (f"KLayout {ver(['klayout', '-v']).split()[-1]}, "
-            f"{ver(['ngspice', '-v']).strip('* ').split(':')[0].strip() or 'ngspice'}, "
+    return (f"{ver(['klayout', '-v'], r'KLayout [\d.]+')}, {ver(['ngspice', '-v'], r'ngspice-\d+')}, "
             f"kit {'ihp-sg13g2 at ' + str(KIT) if kit else 'missing'}")
 
 
@@ -122,8 +127,8 @@ rails reach a TAP only through it (`swpecl/signoff/abut.py`).
     write_atomic(OUT, text)
     if README.exists():
         body = README.read_text()
-        new = re.sub(r"(<!-- cells:begin -->\n).*?(\n<!-- cells:end -->)",
-                     lambda m: m.group(1) + readme_table() + m.group(2), body, flags=re.S)
+        new = re.sub(r"(<!-- cells:begin -->).*?(<!-- cells:end -->)",
+                     lambda m: f"{m.group(1)}\n{readme_table()}\n{m.group(2)}", body, flags=re.S)
         if new != body:
             write_atomic(README, new)
     print(f"  report {OUT.relative_to(ROOT)}")

@@ -147,7 +147,7 @@ def library(cells: list[Cell]) -> str:
             f"SITE {T.SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;",
             f"  SIZE {T.SITE_W:.2f} BY {T.ROW_H:.2f} ;", f"END {T.SITE}", ""]
     body = [macro(c, Nets(BUILD / "gds" / f"{c.name}.gds", c.name)) for c in cells]
-    return "\n".join(head) + "\n".join(body) + "\nEND LIBRARY\n"
+    return "\n".join(head) + "".join(body) + "END LIBRARY\n"
 
 
 def main(argv: list[str]) -> int:

@@ -45,4 +45,19 @@ Every cell has the pins VDD, VSS (Metal1 rails) and VPB, VNB (its NWell and subs
 rings; TAP ties them to the rails). Status from the last `make`:
 
 <!-- cells:begin -->
+| cell | class | DRC | LVS | extracted | Liberty corners |
+|---|---|---|---|---|---|
+| INV_X1 | CORE | pass | pass | pass | none yet |
+| INV_X2 | CORE | pass | pass | pass | none yet |
+| INV_X4 | CORE | pass | pass | pass | none yet |
+| BUF_X2 | CORE | pass | pass | pass | none yet |
+| BUF_X4 | CORE | pass | pass | pass | none yet |
+| TIEHI | CORE TIEHIGH | pass | pass | pass | none yet |
+| TIELO | CORE TIELOW | pass | pass | pass | none yet |
+| TAP | CORE WELLTAP | pass | pass (in a row) | pass | none yet |
+| DECAP | CORE SPACER | pass | pass | pass | none yet |
+| FILL1 | CORE SPACER | pass | pass (in a row) | pass | none yet |
+| FILL2 | CORE SPACER | pass | pass (in a row) | pass | none yet |
+| FILL4 | CORE SPACER | pass | pass (in a row) | pass | none yet |
+| FILL8 | CORE SPACER | pass | pass (in a row) | pass | none yet |
 <!-- cells:end -->
