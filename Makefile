@@ -23,8 +23,7 @@ SOURCES := $(wildcard swpecl/*.py swpecl/cells/*.py tech/*.py)
 VIEW_SRC := $(wildcard swpecl/views/*.py) $(wildcard cdl/*.cdl)
 SIGNOFF_SRC := $(wildcard swpecl/signoff/*.py) tech/swpecl_rules.drc
 
-.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean \
-        char pvt mc demo speed picture
+.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean speed picture
 
 all: signoff
 
@@ -87,9 +86,6 @@ speed: $(VENV)/.ok
 
 picture: $(STAMP)/gds
 	for c in $$($(PY) -c "from swpecl.cells import CELLS; print(*CELLS)"); do $(PY) -m swpecl.views.picture $$c; done
-
-char pvt mc demo:
-	@echo "make $@: not in this release (Liberty, corners and the demonstrator come with later issues)"; exit 2
 
 clean:
 	rm -rf build

@@ -16,12 +16,11 @@ from swpecl import BUILD
 from swpecl.cells import select
 
 
-def flat_layout(cell) -> kdb.Layout:
-    """The cell's layout flattened into a new Layout whose only cell is named cell.name."""
-    comp = cell.build()
+def flat_layout(comp, name: str) -> kdb.Layout:
+    """A component flattened into a new Layout whose only cell is named name."""
     ly = kdb.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(cell.name)
+    top = ly.create_cell(name)
     top.copy_tree(comp.kdb_cell)
     top.flatten(True)
     return ly
@@ -40,7 +39,7 @@ def main(argv: list[str]) -> int:
     lib = kdb.Layout()
     lib.dbu = 0.001
     for cell in cells:
-        ly = flat_layout(cell)
+        ly = flat_layout(cell.build(), cell.name)
         write_gds(ly, BUILD / "gds" / f"{cell.name}.gds")
         lib.create_cell(cell.name).copy_tree(ly.top_cell())
         print(f"  gds  {cell.name:8s} {ly.top_cell().bbox().width() / 1000:.2f} um wide")

@@ -8,6 +8,7 @@ tie rings, rails, supply straps, pads, bars, vias, pins) is drawn here from
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import gdsfactory as gf
@@ -41,19 +42,26 @@ def cont(c: gf.Component, xc: float, yc: float) -> None:
     rect(c, "Contdrawing", xc - h, yc - h, xc + h, yc + h)
 
 
+def landing(c: gf.Component, lay: str, xc: float, yc: float, w: float, area: float) -> None:
+    """A pad w wide, tall enough to meet the layer's minimum area alone (centred on the grid)."""
+    step = 2 * T.GRID
+    h = max(w, math.ceil(round(area / w / step, 6)) * step)
+    rect(c, lay, xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
+
+
 def via1(c: gf.Component, xc: float, yc: float) -> None:
-    """Via1 with Metal1 and Metal2 landing pads (end caps in y)."""
+    """Via1 with Metal1 and Metal2 pads that are legal on their own (end caps in y)."""
     h = R.V1_A / 2
     rect(c, "Via1drawing", xc - h, yc - h, xc + h, yc + h)
-    rect(c, "Metal1drawing", xc - h - R.V1_C, yc - h - R.V1_C1, xc + h + R.V1_C, yc + h + R.V1_C1)
-    rect(c, "Metal2drawing", xc - R.M2_A / 2, yc - h - R.M2_C1, xc + R.M2_A / 2, yc + h + R.M2_C1)
+    landing(c, "Metal1drawing", xc, yc, R.V1_A + 2 * R.V1_C, R.M1_D)
+    landing(c, "Metal2drawing", xc, yc, R.M2_A, R.M2_D)
 
 
 def via2(c: gf.Component, xc: float, yc: float) -> None:
-    """Via2 between a Metal2 landing (end caps in y) and a Metal3 strap."""
+    """Via2 with a Metal2 pad legal on its own, onto a Metal3 strap."""
     h = R.V2_A / 2
     rect(c, "Via2drawing", xc - h, yc - h, xc + h, yc + h)
-    rect(c, "Metal2drawing", xc - R.M2_A / 2, yc - h - R.M2_C1, xc + R.M2_A / 2, yc + h + R.M2_C1)
+    landing(c, "Metal2drawing", xc, yc, R.M2_A, R.M2_D)
 
 
 def pin(c: gf.Component, name: str, metal: str, x0: float, y0: float, x1: float, y1: float) -> None:
