@@ -79,18 +79,23 @@ def m3_strap(c: gf.Component, net: str, width: float, y: float) -> None:
 
 def mos(c: gf.Component, kind: str, x0: float, y0: float, w: float, nf: int,
         l: float | None = None) -> "Device":
-    """A kit MOS PCell (nmos, pmos, nmos_hv, pmos_hv) with its Activ corner at (x0, y0)."""
-    length = l if l is not None else {"nmos": 0.13, "pmos": 0.13,
-                                      "nmos_hv": 0.45, "pmos_hv": 0.40}[kind]
+    """A kit MOS PCell (nmos, pmos, nmos_hv, pmos_hv) with its Activ corner at (x0, y0).
+
+    l defaults to the kit's minimum for the kind (0.13 LV; 0.45 HV NMOS, 0.40 HV PMOS, with
+    ThickGateOx from the PCell). Returns where the PCell put its columns and gates.
+    """
+    if kind not in ("nmos", "pmos", "nmos_hv", "pmos_hv"):
+        raise ValueError(f"mos: kind {kind!r}; use nmos, pmos, nmos_hv or pmos_hv")
+    length = l if l is not None else getattr(ihp.tech.TECH, f"{kind}_min_length")
     dev = getattr(ihp.cells, kind)(width=round(w * nf, 3), length=length, nf=nf)
     shift = kdb.Trans(nm(x0), nm(y0))
     for name in DEVICE_LAYERS:
         src = dev.shapes(layer(name))
         if src.size():
             c.shapes(layer(name)).insert(src, shift)
-    pitch = R.CNT_A + 2 * R.CNT_F + length
+    pitch = R.CNT_A + 2 * ihp.tech.TECH.cont_gate_dist + length
     cols = [x0 + R.CNT_C + R.CNT_A / 2 + j * pitch for j in range(nf + 1)]
-    gates = [x0 + R.CNT_C + R.CNT_A + R.CNT_F + j * pitch for j in range(nf)]
+    gates = [x0 + R.CNT_C + R.CNT_A + ihp.tech.TECH.cont_gate_dist + j * pitch for j in range(nf)]
     return Device(cols=cols, gates=gates, length=length, y0=y0, y1=y0 + w,
                   x1=cols[-1] + R.CNT_A / 2 + R.CNT_C)
 

@@ -21,7 +21,6 @@ CNT_B = 0.18     # Cont space
 CNT_C = 0.07     # Activ enclosure of Cont
 CNT_D = 0.07     # GatPoly enclosure of Cont
 CNT_E = 0.14     # Cont on GatPoly space to Activ
-CNT_F = 0.11     # Cont on Activ space to GatPoly
 M1_A = 0.16      # Metal1 width
 M1_B = 0.18      # Metal1 space
 M1_C1 = 0.05     # Metal1 end-cap enclosure of Cont
