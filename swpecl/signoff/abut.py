@@ -65,17 +65,22 @@ def width_dbu(cell: kdb.Cell, ly: kdb.Layout) -> int:
     return cell.bbox_per_layer(ly.layer(189, 4)).width()
 
 
-def place_row(top: kdb.Cell, ly: kdb.Layout, cells: dict, seq: list[str], r: int,
-              alternate: bool) -> None:
-    """Row r: R0 rows (even r) have VSS at y = r*H; MX rows (odd r) are mirrored in y."""
+def mirrored_y(r: int, i: int) -> bool:
+    """Whether cell i of row r is flipped MY: rows 0/1 none/all, rows 2/3 alternate in
+    opposite phase, so each ordered pair meets as R0-R0, MY-MY, R0-MY and MY-R0."""
+    if r < 2:
+        return r == 1
+    return i % 2 == (1 if r == 2 else 0)
+
+
+def place_row(top: kdb.Cell, ly: kdb.Layout, cells: dict, seq: list[str], r: int) -> None:
+    """Row r: even rows R0 with VSS at y = r*H; odd rows MX (VSS on top), sharing rails."""
     h = T.nm(T.ROW_H)
     x = 0
     for i, name in enumerate(seq):
         c = cells[name]
         w = width_dbu(c, ly)
-        my = alternate and i % 2 == (1 if r % 2 == 0 else 0)
-        if r % 2 == 1:
-            my = my if alternate else True
+        my = mirrored_y(r, i)
         if r % 2 == 0:
             t = kdb.Trans(kdb.Trans.M90, x + w, r * h) if my else kdb.Trans(x, r * h)
         else:
@@ -89,7 +94,7 @@ def rows_gds(names: list[str]) -> Path:
     top = ly.create_cell("ABUT_ROWS")
     seq = euler_sequence(names)
     for r in range(4):
-        place_row(top, ly, cells, seq, r, alternate=r >= 2)
+        place_row(top, ly, cells, seq, r)
     path = OUT / "rows.gds"
     write_gds(ly, path)
     return path
