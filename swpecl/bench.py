@@ -30,7 +30,7 @@ class Dut:
 
     def x(self, inst: str, **nodes: str) -> str:
         path, sub = sim.netlist(self.name, self.source)
-        return sim.instance(inst, path, sub, {**NODES, **{k: v for k, v in nodes.items()}})
+        return sim.instance(inst, path, sub, {**NODES, **nodes})
 
     def include(self) -> str:
         return f".include {sim.netlist(self.name, self.source)[0]}"

@@ -5,6 +5,7 @@ import os
 import sys
 import tempfile
 from pathlib import Path
+from typing import NoReturn
 
 
 def write_atomic(path: Path, text: str) -> None:
@@ -16,6 +17,7 @@ def write_atomic(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
-def die(msg: str) -> "NoReturn":  # noqa: F821
+def die(msg: str) -> NoReturn:
+    """One line on stderr naming the problem and its fix; exit 2."""
     print(f"swpecl: {msg}", file=sys.stderr)
     raise SystemExit(2)

@@ -7,7 +7,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from swpecl import BUILD, ROOT
+from swpecl import BUILD
 from swpecl.cells import CELLS
 from swpecl.signoff.common import KIT
 from swpecl.views.lef import OUT as LEF

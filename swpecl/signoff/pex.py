@@ -14,6 +14,7 @@ from pathlib import Path
 from swpecl import BUILD, ROOT
 from swpecl.cells import select
 from swpecl.signoff.common import SIGNOFF, exit_code, need, parallel, run, show, timed
+from swpecl.util import write_atomic
 
 PEX = BUILD / "pex"
 
@@ -37,10 +38,7 @@ def extract(name: str, gds: Path, cdl: Path, out: Path) -> tuple[bool, str, str]
     text = found[0].read_text()
     caps = sum(1 for ln in text.splitlines() if ln.startswith("Cext"))
     devs = sum(1 for ln in text.splitlines() if ln.startswith("X"))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    write_atomic(out, text)
     return True, f"{devs} devices, {caps} coupling caps", show(cmd)
 
 
