@@ -93,9 +93,10 @@ def mos(c: gf.Component, kind: str, x0: float, y0: float, w: float, nf: int,
         src = dev.shapes(layer(name))
         if src.size():
             c.shapes(layer(name)).insert(src, shift)
-    pitch = R.CNT_A + 2 * ihp.tech.TECH.cont_gate_dist + length
+    gap = ihp.tech.TECH.cont_gate_dist           # the PCell's Cont-to-gate distance
+    pitch = R.CNT_A + 2 * gap + length
     cols = [x0 + R.CNT_C + R.CNT_A / 2 + j * pitch for j in range(nf + 1)]
-    gates = [x0 + R.CNT_C + R.CNT_A + ihp.tech.TECH.cont_gate_dist + j * pitch for j in range(nf)]
+    gates = [x0 + R.CNT_C + R.CNT_A + gap + j * pitch for j in range(nf)]
     return Device(cols=cols, gates=gates, length=length, y0=y0, y1=y0 + w,
                   x1=cols[-1] + R.CNT_A / 2 + R.CNT_C)
 

@@ -35,8 +35,9 @@ def command(step: str, cell: str) -> str:
     r = load(step, cell)
     if not (r and r.command):
         return ""
-    cmd = re.sub(r"--mp=\d+", "--mp=$JOBS", r.command) if "--mp=1" not in r.command else r.command
-    return cmd if cell == "ROWS" else cmd.replace(cell, "<CELL>")
+    if cell == "ROWS":                       # the one run split over the cores
+        return re.sub(r"--mp=\d+", "--mp=$JOBS", r.command)
+    return r.command.replace(cell, "<CELL>")
 
 
 def tool_versions() -> str:
