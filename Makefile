@@ -23,7 +23,7 @@ SOURCES := $(wildcard swpecl/*.py swpecl/cells/*.py tech/*.py)
 VIEW_SRC := $(wildcard swpecl/views/*.py) $(wildcard cdl/*.cdl)
 SIGNOFF_SRC := $(wildcard swpecl/signoff/*.py) tech/swpecl_rules.drc
 
-.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean speed picture
+.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean speed picture char
 
 all: signoff
 
@@ -73,6 +73,11 @@ $(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl)
 
 report:
 	$(PY) -m swpecl.signoff.report
+
+# --- characterization: lib/liberty/swpecl_<corner>.lib from the extracted netlists ------------
+char: $(STAMP)/signoff
+	$(PY) -m swpecl.char
+	$(PY) -m swpecl.char.lint lib/liberty/*.lib
 
 test: $(STAMP)/signoff
 	$(PY) -m pytest -q tests

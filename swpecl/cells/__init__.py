@@ -13,12 +13,16 @@ class Cell:
     name: str
     family: str                  # module in swpecl.cells holding the generator
     make: str                    # generator function
-    params: dict = field(default_factory=dict)
+    params: dict = field(default_factory=dict, hash=False)
     lef_class: str = "CORE"
     inputs: tuple[str, ...] = ()
-    outputs: dict[str, str] = field(default_factory=dict)   # pin -> Boolean function
+    outputs: dict[str, str] = field(default_factory=dict, hash=False)   # pin -> function
     kit_equivalent: str = ""     # the sg13g2_stdcell cell it is compared with
     description: str = ""
+    supplies: tuple[str, ...] = ()   # power and ground pins, when not the row's four
+    # Liberty attributes beyond the measured ones, kept as written (power-management hook):
+    # {"cell": {attr: value}, "pg_pin": {pin: {...}}, "pin": {pin: {...}}}
+    liberty: dict = field(default_factory=dict, hash=False)
 
     def build(self):
         import importlib
@@ -28,6 +32,8 @@ class Cell:
     @property
     def power(self) -> tuple[str, ...]:
         """Supply pins; TAP is the body tie itself, so its rings are its rails."""
+        if self.supplies:
+            return self.supplies
         return ("VDD", "VSS") if self.lef_class == "CORE WELLTAP" else ("VDD", "VSS", "VPB", "VNB")
 
     @property

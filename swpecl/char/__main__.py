@@ -1,0 +1,205 @@
+"""make char: characterize every cell at every corner and write lib/liberty/swpecl_<corner>.lib.
+
+    python -m swpecl.char [--corner NAME]... [--source extracted|schematic]
+
+Every table point is one ngspice deck; all decks of all corners run in one pool on JOBS
+processes, each result cached (build/char/cache), so a stopped run resumes and an unchanged
+cell costs nothing. The Liberty always holds every cell of the library.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+from swpecl import ROOT
+from swpecl.cells import CELLS, Cell
+from swpecl.char import engine, liberty
+from swpecl.char.corners import CORNERS, Corner, get
+from swpecl.char.logic import read_cdl
+from swpecl.char.liberty import Group, index, table_values
+from swpecl.signoff.common import jobs
+from swpecl.signoff.kit_compare import lef_areas
+from swpecl.util import die, write_atomic
+
+LIB_DIR = ROOT / "lib" / "liberty"
+LEF = ROOT / "lib" / "lef" / "swpecl.lef"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+PG_TYPE = {"VDD": "primary_power", "VSS": "primary_ground", "VPB": "nwell", "VNB": "pwell",
+           "VDDAO": "backup_power", "VDDH": "primary_power"}
+BIAS = {"VDD": "VPB", "VSS": "VNB"}
+
+
+def lib_path(corner: Corner):
+    return LIB_DIR / f"swpecl_{corner.name}.lib"
+
+
+def has_devices(cell: Cell) -> bool:
+    return bool(read_cdl(ROOT / "cdl" / f"{cell.name}.cdl")[1])
+
+
+def tasks(cell: Cell, corner: Corner, source: str) -> list[tuple]:
+    """Every deck one cell needs at one corner, as (kind, args) for engine.point/leakage."""
+    if not has_devices(cell):
+        return []
+    out = [("leak", (cell, corner, s, source)) for s in engine.states(cell)]
+    for arc in engine.arcs(cell):
+        out += [("point", (cell, arc, corner, s, c, source))
+                for s in engine.SLEWS for c in engine.loads(cell)]
+    return out
+
+
+def run_all(work: list[tuple], label: str = "char") -> dict[tuple, object]:
+    """Run every task on JOBS threads (each an ngspice process), a progress line each 5 %."""
+    results: dict[tuple, object] = {}
+    start, step = time.time(), max(1, len(work) // 20)
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futs = {pool.submit(engine.point if k == "point" else engine.leakage, *a): (k, a)
+                for k, a in work}
+        for i, fut in enumerate(as_completed(futs), 1):
+            results[futs[fut]] = fut.result()
+            if i % step == 0 or i == len(work):
+                print(f"  [{i}/{len(work)}] {label}  {time.time() - start:.0f} s", flush=True)
+    return results
+
+
+def cell_group(cell: Cell, corner: Corner, source: str, area: float,
+               results: dict[tuple, object]) -> Group:
+    """The Liberty cell group from measured points, with pg_pins and the cell's own attributes."""
+    g = Group("cell", [cell.name])
+    g.set("area", round(area, 4))
+    leaks = [(engine.when(cell, s), results[("leak", (cell, corner, s, source))])
+             for s in engine.states(cell)] if has_devices(cell) else []
+    g.set("cell_leakage_power", sum(v for _, v in leaks) / len(leaks) if leaks else 0.0)
+    if cell.lef_class == "CORE SPACER":
+        g.set("dont_touch", True).set("dont_use", True)
+        g.set("is_decap_cell" if has_devices(cell) else "is_filler_cell", True)
+    elif cell.lef_class == "CORE WELLTAP":
+        g.set("dont_touch", True).set("dont_use", True)
+    for p in cell.power:
+        pg = g.add("pg_pin", p, voltage_name=p, pg_type=PG_TYPE[p])
+        if PG_TYPE[p] in ("nwell", "pwell"):
+            pg.set("physical_connection", "device_layer")
+        elif BIAS.get(p) in cell.power:
+            pg.set("related_bias_pin", BIAS[p])
+    if len(leaks) > 1:
+        for w, v in leaks:
+            g.add("leakage_power", value=v, when=w)
+    related = {"related_power_pin": "VDD", "related_ground_pin": "VSS"}
+    arcs = engine.arcs(cell)
+    for pin in cell.inputs:
+        pts = [results[("point", (cell, a, corner, s, c, source))]
+               for a in arcs if a.pin == pin for s in engine.SLEWS for c in engine.loads(cell)]
+        rise = [p["rise_capacitance"] for p in pts]
+        fall = [p["fall_capacitance"] for p in pts]
+        pg = g.add("pin", pin, direction="input", **related)
+        pg.set("capacitance", (sum(rise) + sum(fall)) / (len(rise) + len(fall)))
+        pg.set("rise_capacitance", sum(rise) / len(rise)).set("fall_capacitance", sum(fall) / len(fall))
+        pg.attrs += [("rise_capacitance_range", (min(rise), max(rise))),
+                     ("fall_capacitance_range", (min(fall), max(fall)))]
+        pg.set("max_transition", engine.SLEWS[-1])
+    loads = engine.loads(cell)
+    for out, func in cell.outputs.items():
+        po = g.add("pin", out, direction="output", function=func, **related)
+        po.set("power_down_function", "!VDD + VSS")
+        if not arcs:
+            continue
+        po.set("max_capacitance", loads[-1]).set("min_capacitance", loads[0])
+        for arc in (a for a in arcs if a.out == out):
+            pts = [[results[("point", (cell, arc, corner, s, c, source))] for c in loads]
+                   for s in engine.SLEWS]
+            t = po.add("timing", related_pin=arc.pin,
+                       timing_sense="positive_unate" if arc.positive else "negative_unate",
+                       timing_type="combinational")
+            if arc.side:
+                t.set("when", "&".join(p if v else f"!{p}" for p, v in arc.side))
+            for name in TABLES:
+                tg = t.add(name, f"delay_7x7_x{engine.drive(cell)}")
+                tg.attrs += [("index_1", index(engine.SLEWS)), ("index_2", index(loads)),
+                             ("values", table_values([[p[name] for p in row] for row in pts]))]
+            ip = po.add("internal_power", related_pin=arc.pin)
+            for name in ("rise_power", "fall_power"):
+                tg = ip.add(name, f"energy_7x7_x{engine.drive(cell)}")
+                tg.attrs += [("index_1", index(engine.SLEWS)), ("index_2", index(loads)),
+                             ("values", table_values([[p[name] for p in row] for row in pts]))]
+    return apply_spec(g, cell)
+
+
+def apply_spec(g: Group, cell: Cell) -> Group:
+    """The power-management hook: the cell's own Liberty attributes (Cell.liberty), written
+    as they stand on the cell, its pg_pins and its pins (a group is made if missing)."""
+    for k, v in cell.liberty.get("cell", {}).items():
+        g.set(k, v)
+    for kind in ("pg_pin", "pin"):
+        for name, attrs in cell.liberty.get(kind, {}).items():
+            target = g.one(kind, name) or g.add(kind, name)
+            for k, v in attrs.items():
+                target.set(k, v)
+    return g
+
+
+def library(corner: Corner, cells: list[Group], drives: set[int], source: str) -> Group:
+    lib = Group("library", [f"swpecl_{corner.name}"])
+    lib.set("comment", f"swpecl, ngspice 45 on the {source} netlists (build/pex), "
+            f"mos_{corner.mos}, {corner.temp} C; input: linear ramp, 20-80 % = index_1; "
+            "delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, "
+            "less 1/2 C V^2; input capacitance: input charge of the edge / VDD")
+    lib.set("delay_model", "table_lookup")
+    lib.attrs += [("capacitive_load_unit", (1, "pf"))]
+    for k, v in (("current_unit", "1uA"), ("leakage_power_unit", "1pW"),
+                 ("pulling_resistance_unit", "1kohm"), ("time_unit", "1ns"), ("voltage_unit", "1V")):
+        lib.set(k, v)
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        lib.set(k, 50)
+    for edge in ("rise", "fall"):
+        lib.set(f"slew_lower_threshold_pct_{edge}", 20).set(f"slew_upper_threshold_pct_{edge}", 80)
+    lib.set("slew_derate_from_library", 1)
+    lib.set("nom_process", 1).set("nom_temperature", corner.temp).set("nom_voltage", corner.vdd)
+    lib.set("default_max_transition", engine.SLEWS[-1])
+    lib.attrs += [("voltage_map", (name, v)) for name, v in corner.supplies.items()]
+    lib.add("operating_conditions", corner.name, process=1, temperature=corner.temp, voltage=corner.vdd)
+    lib.set("default_operating_conditions", corner.name)
+    for d in sorted(drives):
+        loads = [c * d for c in engine.LOADS_X1]
+        t = lib.add("lu_table_template", f"delay_7x7_x{d}", variable_1="input_net_transition",
+                    variable_2="total_output_net_capacitance")
+        t.attrs += [("index_1", index(engine.SLEWS)), ("index_2", index(loads))]
+        p = lib.add("power_lut_template", f"energy_7x7_x{d}", variable_1="input_transition_time",
+                    variable_2="total_output_net_capacitance")
+        p.attrs += [("index_1", index(engine.SLEWS)), ("index_2", index(loads))]
+    lib.groups += cells
+    return lib
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="python -m swpecl.char", description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", action="append", help="corner name (default: all)")
+    ap.add_argument("--source", default="extracted", choices=("extracted", "schematic"))
+    args = ap.parse_args(argv)
+    corners = [get(c) for c in args.corner] if args.corner else list(CORNERS.values())
+    if not LEF.exists():
+        die(f"{LEF} missing: run make views")
+    areas = lef_areas(LEF)
+    cells = list(CELLS.values())
+    for c in cells:
+        if has_devices(c) and not (ROOT / "build" / "pex" / f"{c.name}.spice").exists() \
+                and args.source == "extracted":
+            die(f"build/pex/{c.name}.spice missing: run make pex")
+    work = [t for corner in corners for c in cells for t in tasks(c, corner, args.source)]
+    print(f"char: {len(work)} decks, {len(cells)} cells, {len(corners)} corners, {jobs()} jobs",
+          flush=True)
+    results = run_all(work)
+    for corner in corners:
+        groups = [cell_group(c, corner, args.source, areas[c.name], results) for c in cells]
+        lib = library(corner, groups, {engine.drive(c) for c in cells if engine.arcs(c)}, args.source)
+        out = lib_path(corner)
+        write_atomic(out, "/* swpecl Liberty: made by `make char` (python -m swpecl.char); "
+                     "do not edit */\n" + liberty.write(lib) + "\n")
+        print(f"  wrote {out.relative_to(ROOT)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,112 @@
+"""Boolean functions as Liberty writes them, and a switch-level simulation of a CDL.
+
+The lint compares each output's Liberty function with what the transistors of the hand CDL
+compute, so a wrong function string cannot pass just because the writer copied it.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from pathlib import Path
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")
+
+
+def evaluate(func: str, values: dict[str, int]) -> int:
+    """Value of a Liberty function string (! ' & * | + ^ and parentheses; juxtaposition = and)."""
+    py, prev_operand = [], False
+    for name, const, op in _TOKEN.findall(func.strip()):
+        operand = bool(name or const or op == "(")
+        if operand and prev_operand:
+            py.append(" and ")
+        if name:
+            if name not in values:
+                raise KeyError(f"function {func!r} names {name!r}, which is not an input")
+            py.append(str(values[name]))
+        elif const:
+            py.append(const)
+        elif op in "!":
+            py.append(" 1 ^ ")
+        elif op == "'":
+            py.append(" ^ 1")
+        elif op in "&*":
+            py.append(" & ")
+        elif op in "|+":
+            py.append(" | ")
+        elif op in "^()":
+            py.append(op)
+        elif op.strip():
+            raise ValueError(f"function {func!r}: cannot read {op!r}")
+        prev_operand = bool(name or const or op in ")'")
+    return int(eval("".join(py), {"__builtins__": {}})) & 1
+
+
+def names(func: str) -> set[str]:
+    return {n for n, _, _ in _TOKEN.findall(func) if n}
+
+
+def truth_table(func: str, inputs: tuple[str, ...]) -> dict[tuple[int, ...], int]:
+    return {v: evaluate(func, dict(zip(inputs, v))) for v in itertools.product((0, 1), repeat=len(inputs))}
+
+
+def read_cdl(path: Path) -> tuple[list[str], list[tuple[str, str, str, str]]]:
+    """(ports, [(kind n|p, drain, gate, source)]) of the one subcircuit in a CDL file."""
+    ports, devices = [], []
+    for line in path.read_text().splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0].upper() == ".SUBCKT":
+            ports = f[2:]
+        elif f[0][:1].upper() == "M":
+            model = f[5].lower()
+            kind = "p" if "pmos" in model else "n" if "nmos" in model else None
+            if kind is None:
+                raise ValueError(f"{path}: {f[0]} has model {f[5]}, not a MOS")
+            devices.append((kind, f[1], f[2], f[3]))
+    if not ports:
+        raise ValueError(f"{path}: no .SUBCKT line")
+    return ports, devices
+
+
+def switch_level(path: Path, drive: dict[str, int], power=("VDD", "VPB", "VDDAO", "VDDH"),
+                 ground=("VSS", "VNB")) -> dict[str, int | None]:
+    """Steady node values of a CMOS netlist: a MOS conducts when its gate is on; a node takes
+    the value of the rail it connects to. Internal nodes start at 0 and at 1; both starts must
+    settle to the same values (a cell with memory has no single answer, and gives None)."""
+    _, devices = read_cdl(path)
+    fixed = {n: 1 for n in power} | {n: 0 for n in ground} | dict(drive)
+    nodes = {x for d in devices for x in d[1:]} | set(fixed)
+    results = []
+    for start in (0, 1):
+        val = {n: fixed.get(n, start) for n in nodes}
+        for _ in range(4 * len(nodes) + 4):
+            parent = {n: n for n in nodes}
+
+            def root(n):
+                while parent[n] != n:
+                    parent[n] = parent[parent[n]]
+                    n = parent[n]
+                return n
+            for kind, d, g, s in devices:
+                if val[g] == (1 if kind == "n" else 0):
+                    parent[root(d)] = root(s)
+            level: dict[str, set[int]] = {}
+            for n, v in fixed.items():
+                level.setdefault(root(n), set()).add(v)
+            new = dict(val)
+            for n in nodes:
+                if n in fixed:
+                    continue
+                lv = level.get(root(n), set())
+                if len(lv) == 2:
+                    raise ValueError(f"{path}: inputs {drive} short a supply to ground at {n}")
+                if lv:
+                    new[n] = next(iter(lv))
+            if new == val:
+                break
+            val = new
+        else:
+            val = {n: None for n in nodes}
+        results.append(val)
+    return {n: (results[0][n] if results[0][n] == results[1][n] else None) for n in nodes}
