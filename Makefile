@@ -23,7 +23,7 @@ SOURCES := $(wildcard swpecl/*.py swpecl/cells/*.py tech/*.py)
 VIEW_SRC := $(wildcard swpecl/views/*.py) $(wildcard cdl/*.cdl)
 SIGNOFF_SRC := $(wildcard swpecl/signoff/*.py) tech/swpecl_rules.drc
 
-.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean speed picture char
+.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean speed picture char datasheets char_speed
 
 all: signoff
 
@@ -61,7 +61,7 @@ bench: pex
 
 # every step runs even after a failure, so the report shows them all; then fail
 signoff: $(STAMP)/signoff
-$(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl)
+$(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl) $(wildcard lib/liberty/*.lib)
 	rc=0
 	for step in drc lvs rules abut pex bench kit_compare; do
 	  t=$$SECONDS; echo "== $$step"; $(PY) -m swpecl.signoff.$$step || rc=1
@@ -78,6 +78,20 @@ report:
 char: $(STAMP)/signoff
 	$(PY) -m swpecl.char
 	$(PY) -m swpecl.char.lint lib/liberty/*.lib
+	$(PY) -m swpecl.char.kit_inv
+	$(PY) -m swpecl.signoff.kit_compare
+	$(PY) -m swpecl.char.datasheet
+
+# our characterizer next to CharLib (PyPI charlib, in a venv of its own under build/)
+CHARLIB_VENV := build/charlib_venv
+char_speed: $(STAMP)/signoff
+	test -x $(CHARLIB_VENV)/bin/python || { python3 -m venv $(CHARLIB_VENV) && \
+	  $(CHARLIB_VENV)/bin/pip install -q charlib==1.0.0 PySpice==1.5; }
+	$(PY) -m swpecl.char.speed --charlib-venv $(CHARLIB_VENV)
+
+# datasheets (markdown committed, pictures in build/datasheets) from the committed Liberty
+datasheets: $(STAMP)/gds
+	$(PY) -m swpecl.char.datasheet $(CELLS)
 
 test: $(STAMP)/signoff
 	$(PY) -m pytest -q tests

@@ -12,7 +12,7 @@ from cases.pm_spec import RETENTION_INV
 from conftest import ROOT
 from swpecl import BUILD
 from swpecl.cells import CELLS
-from swpecl.char import liberty, spot
+from swpecl.char import engine, kit_inv, liberty, spot
 from swpecl.char.__main__ import apply_spec, lib_path
 from swpecl.char.corners import CORNERS
 from swpecl.char.lint import lint
@@ -162,3 +162,21 @@ def test_verilog_with_opensta_sdf_shows_the_liberty_delays_in_icarus():
 def test_without_the_sdf_the_chain_has_no_delay():
     got, want = _sdf_delays(sdf=False)
     assert all(abs(got[k] - want[k]) > 0.1 for k in want), (got, want)
+
+
+KIT_CORNERS = [(0, 0), (0, 6), (6, 0), (6, 6)]
+
+
+def test_engine_reads_the_kits_inverter_as_the_kits_liberty_does():
+    """At the table's corners the waveform matters least (reports/kit_inv1.md): there our
+    engine on the kit's netlist must agree with the kit's Liberty within 10 %."""
+    err = kit_inv.errors(KIT_CORNERS)
+    worst = max(abs(e) for t in ("cell_rise", "cell_fall") for e in err[t].values())
+    assert worst < 0.10, err
+
+
+def test_a_misread_slew_index_is_caught_by_the_kit_comparison(monkeypatch):
+    """Twin: take the index as the 0-100 % ramp time instead of 20-80 %."""
+    monkeypatch.setattr(engine, "SLEW_FRACTION", 1.0)
+    err = kit_inv.errors(KIT_CORNERS)
+    assert max(abs(e) for t in ("cell_rise", "cell_fall") for e in err[t].values()) > 0.10

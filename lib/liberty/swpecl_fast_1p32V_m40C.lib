@@ -1,6 +1,6 @@
 /* swpecl Liberty: made by `make char` (python -m swpecl.char); do not edit */
 library (swpecl_fast_1p32V_m40C) {
-  comment : "swpecl, ngspice 45 on the extracted netlists (build/pex), mos_ff, -40 C; input: linear ramp, 20-80 % = index_1; delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, less 1/2 C V^2; input capacitance: input charge of the edge / VDD";
+  comment : "swpecl, ngspice 45 on the extracted netlists (build/pex), mos_ff, -40 C; input: linear ramp, 20-80 % = index_1; delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, less 1/2 C V^2; input capacitance: input charge during the 0-100 % ramp / VDD";
   delay_model : "table_lookup";
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -104,11 +104,11 @@ library (swpecl_fast_1p32V_m40C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00495328;
-      rise_capacitance : 0.00495368;
-      fall_capacitance : 0.00495288;
-      rise_capacitance_range (0.00483509, 0.00497095);
-      fall_capacitance_range (0.00492298, 0.00496807);
+      capacitance : 0.00446634;
+      rise_capacitance : 0.00449708;
+      fall_capacitance : 0.0044356;
+      rise_capacitance_range (0.00384397, 0.0049563);
+      fall_capacitance_range (0.00380519, 0.00495603);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -127,52 +127,52 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0161576, 0.0584509, 0.0873362, 0.134976, 0.214654, 0.347382, 0.568554", \
-            "0.0298218, 0.0897904, 0.118683, 0.166345, 0.246066, 0.378817, 0.600045", \
-            "0.0367038, 0.118212, 0.150428, 0.198067, 0.277698, 0.410448, 0.631638", \
-            "0.0458488, 0.157967, 0.203535, 0.261326, 0.341553, 0.474199, 0.695291", \
-            "0.056681, 0.209454, 0.274481, 0.3578, 0.464102, 0.602264, 0.823149", \
-            "0.0667004, 0.274281, 0.364658, 0.483077, 0.63711, 0.832608, 1.07925", \
-            "0.073649, 0.352774, 0.476672, 0.640968, 0.858696, 1.14131, 1.50125" \
+            "0.016169, 0.0584838, 0.087375, 0.135021, 0.2147, 0.347431, 0.568605", \
+            "0.0304579, 0.0898898, 0.118797, 0.166508, 0.246267, 0.379071, 0.600301", \
+            "0.0375046, 0.11843, 0.150452, 0.198115, 0.27783, 0.410619, 0.63185", \
+            "0.0464269, 0.158074, 0.203673, 0.261377, 0.341563, 0.474233, 0.695367", \
+            "0.0567223, 0.209612, 0.27454, 0.357842, 0.464154, 0.602268, 0.823185", \
+            "0.0668937, 0.274354, 0.364749, 0.483141, 0.637125, 0.832636, 1.07924", \
+            "0.073731, 0.352853, 0.476719, 0.640981, 0.858715, 1.14132, 1.50126" \
           );
         }
         rise_transition (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00999876, 0.0690022, 0.111152, 0.180864, 0.297593, 0.492153, 0.816416", \
-            "0.0299587, 0.0750972, 0.112686, 0.181136, 0.29778, 0.492263, 0.81644", \
-            "0.0410864, 0.0925596, 0.123809, 0.185077, 0.297853, 0.492205, 0.816508", \
-            "0.0541531, 0.130172, 0.160616, 0.210313, 0.308798, 0.492773, 0.816445", \
-            "0.081143, 0.187873, 0.23183, 0.288191, 0.368695, 0.524279, 0.820956", \
-            "0.126378, 0.275014, 0.338056, 0.419271, 0.523336, 0.659835, 0.905196", \
-            "0.208039, 0.411794, 0.500085, 0.6153, 0.765677, 0.957555, 1.20246" \
+            "0.00973241, 0.068983, 0.111134, 0.180853, 0.29759, 0.492152, 0.816421", \
+            "0.0254258, 0.0740377, 0.112116, 0.180862, 0.297584, 0.492149, 0.81642", \
+            "0.0356354, 0.09107, 0.122985, 0.184118, 0.297586, 0.492148, 0.816419", \
+            "0.05209, 0.128986, 0.16001, 0.209963, 0.308189, 0.492415, 0.816419", \
+            "0.079189, 0.186966, 0.231121, 0.28752, 0.368298, 0.524047, 0.820762", \
+            "0.125201, 0.274612, 0.337603, 0.418785, 0.522976, 0.659618, 0.904997", \
+            "0.20719, 0.411396, 0.4997, 0.614982, 0.765427, 0.957329, 1.20227" \
           );
         }
         cell_fall (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0151368, 0.0488339, 0.0717278, 0.109495, 0.172672, 0.277923, 0.453313", \
-            "0.0296264, 0.0819577, 0.104842, 0.142727, 0.205904, 0.311162, 0.486577", \
-            "0.0370539, 0.109919, 0.137845, 0.176103, 0.239296, 0.344548, 0.519926", \
-            "0.0483302, 0.149918, 0.190146, 0.240689, 0.306582, 0.411743, 0.587029", \
-            "0.0627568, 0.204366, 0.262471, 0.336249, 0.429418, 0.546711, 0.721789", \
-            "0.0806438, 0.276469, 0.359075, 0.465529, 0.602287, 0.774275, 0.989439", \
-            "0.102349, 0.3697, 0.485589, 0.636842, 0.833966, 1.08607, 1.4037" \
+            "0.015164, 0.0488713, 0.0717692, 0.109542, 0.17272, 0.277972, 0.453364", \
+            "0.0301657, 0.0821001, 0.105038, 0.142872, 0.206112, 0.311413, 0.486841", \
+            "0.0382304, 0.11022, 0.138128, 0.176219, 0.239426, 0.344714, 0.520137", \
+            "0.0490976, 0.150226, 0.190381, 0.240833, 0.306616, 0.411791, 0.587128", \
+            "0.0631701, 0.204606, 0.26265, 0.336297, 0.429523, 0.546732, 0.721822", \
+            "0.0807616, 0.276532, 0.359138, 0.465638, 0.602358, 0.77432, 0.98948", \
+            "0.10237, 0.369811, 0.485666, 0.636896, 0.834023, 1.08611, 1.40373" \
           );
         }
         fall_transition (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00790891, 0.0519289, 0.0836418, 0.136108, 0.223974, 0.370417, 0.614483", \
-            "0.0255243, 0.0598849, 0.0864703, 0.136305, 0.224052, 0.370551, 0.614522", \
-            "0.0380363, 0.077366, 0.0992558, 0.142276, 0.224893, 0.370583, 0.614619", \
-            "0.0513703, 0.112376, 0.136155, 0.170857, 0.23962, 0.372914, 0.614596", \
-            "0.0773517, 0.166429, 0.2015, 0.245686, 0.304259, 0.412063, 0.624946", \
-            "0.124538, 0.252445, 0.303142, 0.367442, 0.449576, 0.555015, 0.722356", \
-            "0.207213, 0.389862, 0.463698, 0.557464, 0.677363, 0.829119, 1.02169" \
+            "0.0076782, 0.0518911, 0.0836175, 0.136095, 0.223964, 0.370411, 0.614491", \
+            "0.0221988, 0.0581676, 0.0855288, 0.136108, 0.223961, 0.370408, 0.614489", \
+            "0.0322341, 0.0760139, 0.0978449, 0.141389, 0.224137, 0.370409, 0.614488", \
+            "0.0488097, 0.110791, 0.135192, 0.169873, 0.23898, 0.372437, 0.614489", \
+            "0.0763369, 0.165638, 0.200603, 0.24501, 0.303768, 0.411637, 0.624816", \
+            "0.123171, 0.251813, 0.302576, 0.367061, 0.44927, 0.554702, 0.722095", \
+            "0.206544, 0.389618, 0.463405, 0.557154, 0.67718, 0.828924, 1.02149" \
           );
         }
       }
@@ -182,26 +182,26 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00223229, 0.00279744, 0.00287655, 0.00291846, 0.00294795, 0.00297172, 0.00298495", \
-            "0.00267906, 0.00251762, 0.00260653, 0.00269231, 0.00276922, 0.00282877, 0.00286985", \
-            "0.00346058, 0.00274955, 0.00270965, 0.00273628, 0.00277961, 0.00282826, 0.00286978", \
-            "0.00510437, 0.00374844, 0.00339608, 0.00317491, 0.00305412, 0.00299355, 0.00297243", \
-            "0.00872824, 0.00613812, 0.0054531, 0.00479636, 0.00420954, 0.00377376, 0.00347612", \
-            "0.016331, 0.0120616, 0.0106951, 0.0092569, 0.00782341, 0.00650868, 0.00542352", \
-            "0.0318378, 0.0254988, 0.0231053, 0.0203875, 0.0174478, 0.0144649, 0.0116435" \
+            "0.00225051, 0.00280948, 0.00288197, 0.00293192, 0.00296409, 0.00298539, 0.00299841", \
+            "0.00267621, 0.00259421, 0.00267055, 0.00275754, 0.00283679, 0.00289776, 0.00294103", \
+            "0.00341781, 0.00281358, 0.00277778, 0.00279107, 0.00283419, 0.00288481, 0.00292771", \
+            "0.00510384, 0.00369078, 0.0034167, 0.00320968, 0.00308212, 0.00302165, 0.00300249", \
+            "0.00874149, 0.00612988, 0.0054412, 0.00478583, 0.00421797, 0.00378517, 0.00348946", \
+            "0.016322, 0.0120571, 0.0106908, 0.009252, 0.00781752, 0.00651079, 0.00542849", \
+            "0.0318357, 0.0254965, 0.023103, 0.0203853, 0.0174456, 0.0144624, 0.0116422" \
           );
         }
         fall_power (energy_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00213562, 0.00275056, 0.00281237, 0.00285366, 0.00288056, 0.00289687, 0.00290765", \
-            "0.00219106, 0.00236686, 0.00252323, 0.00262077, 0.0026944, 0.00274702, 0.00278249", \
-            "0.00319774, 0.00258145, 0.00253454, 0.00263265, 0.00269712, 0.00274877, 0.0027877", \
-            "0.00473053, 0.00344812, 0.00313932, 0.00294762, 0.00290704, 0.00288656, 0.00288394", \
-            "0.00829421, 0.0055237, 0.00488329, 0.00433186, 0.00383676, 0.00351256, 0.00329583", \
-            "0.0158719, 0.011079, 0.00964765, 0.00823536, 0.00692557, 0.00579108, 0.00489869", \
-            "0.0313372, 0.0241183, 0.0214496, 0.0185216, 0.0155344, 0.0127009, 0.0101779" \
+            "0.00216863, 0.00276477, 0.00282735, 0.00286917, 0.00289605, 0.002913, 0.00292348", \
+            "0.00243777, 0.00251433, 0.00261394, 0.00270788, 0.00278348, 0.00283856, 0.00287597", \
+            "0.00311838, 0.00264501, 0.00266062, 0.00271067, 0.0027711, 0.00282485, 0.00286536", \
+            "0.00474198, 0.00335238, 0.00314581, 0.00301325, 0.00294774, 0.00292603, 0.00292336", \
+            "0.00832309, 0.00551685, 0.004873, 0.0043071, 0.00385425, 0.00353, 0.0033144", \
+            "0.0158569, 0.0110752, 0.00964338, 0.00823118, 0.00691741, 0.00579318, 0.00490701", \
+            "0.0313369, 0.0241163, 0.0214474, 0.0185193, 0.0155328, 0.0126987, 0.0101751" \
           );
         }
       }
@@ -242,11 +242,11 @@ library (swpecl_fast_1p32V_m40C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00900207;
-      rise_capacitance : 0.00900282;
-      fall_capacitance : 0.00900133;
-      rise_capacitance_range (0.00871197, 0.00913917);
-      fall_capacitance_range (0.00890068, 0.00905265);
+      capacitance : 0.00804545;
+      rise_capacitance : 0.0081069;
+      fall_capacitance : 0.00798399;
+      rise_capacitance_range (0.0068092, 0.00900788);
+      fall_capacitance_range (0.00672989, 0.0090075);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -265,52 +265,52 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0150889, 0.0574929, 0.0863877, 0.13403, 0.213706, 0.346435, 0.567606", \
-            "0.0271951, 0.0888573, 0.117765, 0.165415, 0.245128, 0.37787, 0.599101", \
-            "0.0332392, 0.117005, 0.149496, 0.197105, 0.276742, 0.409509, 0.630696", \
-            "0.0412111, 0.156315, 0.202238, 0.260329, 0.340625, 0.473257, 0.694347", \
-            "0.0500058, 0.207068, 0.272584, 0.35638, 0.463008, 0.601334, 0.822214", \
-            "0.0584466, 0.270986, 0.362071, 0.481039, 0.635514, 0.831399, 1.07832", \
-            "0.0627536, 0.348342, 0.47308, 0.638097, 0.856435, 1.13956, 1.49992" \
+            "0.0150985, 0.0575326, 0.0864265, 0.134073, 0.213752, 0.346482, 0.567657", \
+            "0.0276895, 0.0889464, 0.117853, 0.165562, 0.245323, 0.378125, 0.599354", \
+            "0.0338926, 0.11723, 0.14951, 0.197175, 0.276889, 0.409672, 0.630902", \
+            "0.0416285, 0.156381, 0.202367, 0.260375, 0.340626, 0.47329, 0.694423", \
+            "0.0503384, 0.207242, 0.272676, 0.356404, 0.463057, 0.601329, 0.822245", \
+            "0.0584459, 0.271096, 0.362144, 0.48109, 0.635543, 0.831432, 1.0783", \
+            "0.0627574, 0.348417, 0.473143, 0.638124, 0.856466, 1.13957, 1.49993" \
           );
         }
         rise_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00901779, 0.0676744, 0.109814, 0.179523, 0.296262, 0.490821, 0.815086", \
-            "0.0284572, 0.0740962, 0.111579, 0.179746, 0.296427, 0.490935, 0.815125", \
-            "0.0386498, 0.0913883, 0.122882, 0.183815, 0.296547, 0.490909, 0.815159", \
-            "0.0520369, 0.129016, 0.159686, 0.209189, 0.307588, 0.491467, 0.815119", \
-            "0.0773374, 0.186362, 0.230497, 0.28724, 0.367791, 0.523097, 0.819677", \
-            "0.120642, 0.272855, 0.336362, 0.417908, 0.522321, 0.658942, 0.904099", \
-            "0.200491, 0.408594, 0.497562, 0.613303, 0.764174, 0.956393, 1.20157" \
+            "0.00879217, 0.067648, 0.109801, 0.179517, 0.296255, 0.490816, 0.815086", \
+            "0.0235643, 0.0729198, 0.110854, 0.179526, 0.296259, 0.490814, 0.815084", \
+            "0.0331288, 0.0901673, 0.121907, 0.18289, 0.29626, 0.490813, 0.815084", \
+            "0.0486717, 0.127867, 0.159148, 0.208938, 0.30701, 0.491098, 0.815083", \
+            "0.0745365, 0.185359, 0.229883, 0.286564, 0.367334, 0.522909, 0.819483", \
+            "0.118967, 0.272342, 0.335825, 0.417413, 0.52193, 0.65871, 0.903917", \
+            "0.199304, 0.408235, 0.497197, 0.61302, 0.763914, 0.956179, 1.20138" \
           );
         }
         cell_fall (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0141244, 0.0480645, 0.0709672, 0.108736, 0.171911, 0.277162, 0.452553", \
-            "0.0274668, 0.0811999, 0.104092, 0.141965, 0.205141, 0.310407, 0.485819", \
-            "0.033763, 0.108892, 0.137025, 0.175326, 0.238532, 0.34379, 0.519165", \
-            "0.043768, 0.148376, 0.188969, 0.239818, 0.305817, 0.410986, 0.586268", \
-            "0.0569216, 0.202231, 0.260819, 0.334951, 0.428445, 0.545961, 0.721038", \
-            "0.0723351, 0.273375, 0.356703, 0.463687, 0.600886, 0.773202, 0.988631", \
-            "0.0914911, 0.365509, 0.482271, 0.634194, 0.831921, 1.08451, 1.40253" \
+            "0.0141355, 0.0481082, 0.0710082, 0.108781, 0.171959, 0.277212, 0.452604", \
+            "0.0276478, 0.0813406, 0.104281, 0.142114, 0.205354, 0.310655, 0.486082", \
+            "0.034861, 0.109158, 0.137313, 0.175464, 0.23867, 0.343955, 0.519379", \
+            "0.0445505, 0.148713, 0.189221, 0.239949, 0.305862, 0.411035, 0.58637", \
+            "0.0570162, 0.202449, 0.260977, 0.335019, 0.428555, 0.545979, 0.721068", \
+            "0.0725313, 0.273497, 0.356752, 0.463786, 0.600946, 0.773253, 0.988674", \
+            "0.0915945, 0.365593, 0.482312, 0.634262, 0.831982, 1.08455, 1.40255" \
           );
         }
         fall_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00720756, 0.0509097, 0.0826338, 0.135102, 0.222963, 0.369412, 0.613488", \
-            "0.0245801, 0.0591116, 0.0856902, 0.135225, 0.223061, 0.369555, 0.613537", \
-            "0.0358807, 0.0768186, 0.0984765, 0.141458, 0.223911, 0.369605, 0.613604", \
-            "0.0489582, 0.111321, 0.135626, 0.170241, 0.238768, 0.37197, 0.613574", \
-            "0.0739935, 0.165313, 0.200597, 0.244893, 0.303537, 0.411252, 0.62404", \
-            "0.118902, 0.250524, 0.301703, 0.366366, 0.44881, 0.554352, 0.721619", \
-            "0.199817, 0.387272, 0.461717, 0.555909, 0.676157, 0.828207, 1.02101" \
+            "0.00703416, 0.0508875, 0.0826164, 0.135091, 0.222959, 0.369407, 0.613486", \
+            "0.0207086, 0.0573756, 0.0846275, 0.135101, 0.222965, 0.369405, 0.613484", \
+            "0.030198, 0.075397, 0.0970954, 0.140509, 0.223166, 0.369405, 0.613485", \
+            "0.0459111, 0.10992, 0.134515, 0.169177, 0.23815, 0.371479, 0.613485", \
+            "0.0721874, 0.164388, 0.199645, 0.244275, 0.303131, 0.410842, 0.623892", \
+            "0.117416, 0.24999, 0.301178, 0.365994, 0.448465, 0.554079, 0.721353", \
+            "0.199016, 0.386977, 0.461377, 0.555601, 0.675996, 0.828032, 1.0208" \
           );
         }
       }
@@ -320,26 +320,26 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00359945, 0.00478154, 0.00494253, 0.00502718, 0.0050865, 0.00513386, 0.00515935", \
-            "0.00446806, 0.00422875, 0.00440746, 0.00457853, 0.00473116, 0.00484914, 0.00493024", \
-            "0.00638392, 0.00471497, 0.00461993, 0.00467065, 0.0047551, 0.00485043, 0.00493177", \
-            "0.00954369, 0.00672988, 0.00601262, 0.0055572, 0.00530931, 0.00518554, 0.00514061", \
-            "0.0169775, 0.0115408, 0.0101466, 0.00881768, 0.00763121, 0.00675211, 0.00615203", \
-            "0.0322691, 0.0234402, 0.020669, 0.0177643, 0.0148775, 0.0122347, 0.0100558", \
-            "0.0634015, 0.0503889, 0.0455487, 0.0400697, 0.0341567, 0.0281673, 0.0225087" \
+            "0.00363263, 0.00480578, 0.0049532, 0.0050538, 0.00511784, 0.00516137, 0.00518737", \
+            "0.00461583, 0.0043849, 0.00453613, 0.00470871, 0.00486618, 0.00498827, 0.00507383", \
+            "0.00615916, 0.00483684, 0.00475812, 0.00478095, 0.0048643, 0.00496331, 0.00504839", \
+            "0.00961052, 0.00661268, 0.00605032, 0.00562704, 0.00536675, 0.00524162, 0.00519932", \
+            "0.0169824, 0.0115248, 0.0101233, 0.00879586, 0.00764873, 0.00677549, 0.00617824", \
+            "0.032254, 0.0234315, 0.0206612, 0.0177551, 0.014867, 0.0122387, 0.010065", \
+            "0.0633987, 0.0503843, 0.045544, 0.0400651, 0.0341528, 0.0281632, 0.0225067" \
           );
         }
         fall_power (energy_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00325177, 0.00453888, 0.00466478, 0.00474864, 0.00480169, 0.00483557, 0.0048566", \
-            "0.00352016, 0.00376785, 0.00409015, 0.00428535, 0.00443254, 0.0045374, 0.00460734", \
-            "0.0057575, 0.00423672, 0.00411393, 0.00431193, 0.00443911, 0.00454165, 0.00461825", \
-            "0.00865191, 0.00596253, 0.00535123, 0.00494964, 0.00486396, 0.00482071, 0.00481236", \
-            "0.0159895, 0.0101602, 0.00885472, 0.00773524, 0.00673435, 0.00607912, 0.00564077", \
-            "0.0312418, 0.0213374, 0.0184283, 0.0155708, 0.0129305, 0.0106474, 0.00885356", \
-            "0.062334, 0.0475059, 0.0421035, 0.036195, 0.0301821, 0.0244891, 0.0194262" \
+            "0.00328948, 0.00456728, 0.00469471, 0.00477927, 0.00483319, 0.00486712, 0.00488873", \
+            "0.00398053, 0.00407196, 0.00427153, 0.00445941, 0.00461119, 0.0047201, 0.00479341", \
+            "0.00541627, 0.00434536, 0.00437138, 0.00446854, 0.00458756, 0.00469345, 0.00477334", \
+            "0.0087611, 0.00578229, 0.00535576, 0.00508223, 0.00494607, 0.00489877, 0.00489175", \
+            "0.016039, 0.0101493, 0.0088352, 0.00768572, 0.00676912, 0.00611388, 0.00567715", \
+            "0.0312356, 0.0213288, 0.0184195, 0.015563, 0.0129139, 0.0106519, 0.00887003", \
+            "0.062329, 0.0475017, 0.0420993, 0.0361907, 0.0301772, 0.0244838, 0.0194213" \
           );
         }
       }
@@ -380,11 +380,11 @@ library (swpecl_fast_1p32V_m40C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0171279;
-      rise_capacitance : 0.0171289;
-      fall_capacitance : 0.0171268;
-      rise_capacitance_range (0.0165474, 0.0174055);
-      fall_capacitance_range (0.0169201, 0.0172377);
+      capacitance : 0.015218;
+      rise_capacitance : 0.015341;
+      fall_capacitance : 0.0150949;
+      rise_capacitance_range (0.0127509, 0.017139);
+      fall_capacitance_range (0.0125906, 0.0171382);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -403,52 +403,52 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0150615, 0.0574696, 0.0863644, 0.134006, 0.213683, 0.346411, 0.567583", \
-            "0.0271407, 0.0888354, 0.117743, 0.165392, 0.245105, 0.377848, 0.599077", \
-            "0.0331681, 0.116977, 0.149474, 0.197083, 0.276719, 0.409486, 0.630673", \
-            "0.0411158, 0.156279, 0.202209, 0.260306, 0.340604, 0.473235, 0.694325", \
-            "0.0498684, 0.207018, 0.272543, 0.356348, 0.462983, 0.601312, 0.822192", \
-            "0.0582784, 0.270918, 0.362017, 0.480995, 0.635479, 0.831372, 1.07829", \
-            "0.0625321, 0.348251, 0.473006, 0.638037, 0.856387, 1.13952, 1.49989" \
+            "0.0150707, 0.0575095, 0.0864035, 0.134049, 0.213728, 0.346459, 0.567633", \
+            "0.0276292, 0.0889243, 0.11783, 0.16554, 0.2453, 0.378101, 0.59933", \
+            "0.0338142, 0.117202, 0.149488, 0.197152, 0.276866, 0.409649, 0.630878", \
+            "0.0415271, 0.156344, 0.202338, 0.260352, 0.340604, 0.473267, 0.694398", \
+            "0.0502046, 0.207191, 0.272634, 0.356371, 0.463032, 0.601307, 0.822222", \
+            "0.05827, 0.271028, 0.362089, 0.481045, 0.635508, 0.831404, 1.07828", \
+            "0.0625317, 0.348327, 0.473069, 0.638065, 0.856418, 1.13953, 1.4999" \
           );
         }
         rise_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00900861, 0.0676486, 0.109788, 0.179496, 0.296236, 0.490795, 0.81506", \
-            "0.0284123, 0.0740774, 0.111558, 0.179718, 0.2964, 0.490909, 0.815099", \
-            "0.0385803, 0.0913623, 0.122865, 0.18379, 0.296521, 0.490883, 0.815133", \
-            "0.0519921, 0.128999, 0.159668, 0.209174, 0.307565, 0.491442, 0.815093", \
-            "0.0772448, 0.186332, 0.230476, 0.287221, 0.367774, 0.523076, 0.819652", \
-            "0.12053, 0.272813, 0.336328, 0.417882, 0.522302, 0.658925, 0.904078", \
-            "0.200336, 0.40853, 0.497512, 0.613263, 0.764145, 0.956371, 1.20155" \
+            "0.00877661, 0.0676217, 0.109776, 0.179491, 0.296228, 0.49079, 0.81506", \
+            "0.023528, 0.0728981, 0.11083, 0.1795, 0.296233, 0.490788, 0.815058", \
+            "0.0330753, 0.0901509, 0.121887, 0.182867, 0.296234, 0.490787, 0.815057", \
+            "0.0486026, 0.127846, 0.159132, 0.208919, 0.306987, 0.491072, 0.815057", \
+            "0.0744412, 0.185329, 0.22986, 0.286547, 0.367316, 0.522887, 0.819459", \
+            "0.118841, 0.272298, 0.33579, 0.417386, 0.52191, 0.658693, 0.903897", \
+            "0.199148, 0.408172, 0.497148, 0.612982, 0.763884, 0.956157, 1.20137" \
           );
         }
         cell_fall (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0141012, 0.0480459, 0.0709486, 0.108718, 0.171892, 0.277143, 0.452534", \
-            "0.027419, 0.0811819, 0.104074, 0.141947, 0.205122, 0.310389, 0.4858", \
-            "0.0336968, 0.108868, 0.137005, 0.175308, 0.238514, 0.343772, 0.519147", \
-            "0.0436757, 0.148343, 0.188943, 0.239798, 0.305799, 0.410968, 0.58625", \
-            "0.0568024, 0.202187, 0.260783, 0.334923, 0.428423, 0.545943, 0.72102", \
-            "0.0721611, 0.273311, 0.356652, 0.463648, 0.600855, 0.773178, 0.988612", \
-            "0.0912705, 0.365424, 0.482203, 0.634139, 0.831878, 1.08448, 1.4025" \
+            "0.0141118, 0.0480897, 0.0709898, 0.108762, 0.171941, 0.277193, 0.452585", \
+            "0.0275934, 0.0813229, 0.104263, 0.142096, 0.205335, 0.310636, 0.486063", \
+            "0.0347898, 0.109134, 0.137294, 0.175446, 0.238652, 0.343937, 0.51936", \
+            "0.044455, 0.14868, 0.189195, 0.239929, 0.305844, 0.411016, 0.586351", \
+            "0.0568874, 0.202403, 0.26094, 0.334991, 0.428532, 0.545961, 0.721049", \
+            "0.0723609, 0.273434, 0.356702, 0.463747, 0.600915, 0.773229, 0.988655", \
+            "0.0913739, 0.365508, 0.482244, 0.634207, 0.831939, 1.08452, 1.40252" \
           );
         }
         fall_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00720224, 0.0508892, 0.0826137, 0.135083, 0.222944, 0.369392, 0.613469", \
-            "0.0245688, 0.0590971, 0.0856755, 0.135208, 0.223043, 0.369536, 0.613518", \
-            "0.0358108, 0.0768084, 0.0984615, 0.141442, 0.223892, 0.369585, 0.613584", \
-            "0.0489005, 0.111299, 0.135617, 0.17023, 0.238752, 0.371951, 0.613554", \
-            "0.0739415, 0.165291, 0.20058, 0.244878, 0.303524, 0.411237, 0.624023", \
-            "0.118767, 0.250485, 0.301674, 0.366345, 0.448796, 0.554339, 0.721606", \
-            "0.199681, 0.38722, 0.461677, 0.555879, 0.676135, 0.82819, 1.021" \
+            "0.00702313, 0.050868, 0.0825968, 0.135071, 0.22294, 0.369387, 0.613467", \
+            "0.0206746, 0.0573607, 0.08461, 0.135081, 0.222945, 0.369385, 0.613465", \
+            "0.0301583, 0.0753854, 0.0970819, 0.140492, 0.223146, 0.369385, 0.613465", \
+            "0.0458516, 0.109905, 0.134503, 0.169165, 0.238134, 0.37146, 0.613465", \
+            "0.0721039, 0.164365, 0.199627, 0.244262, 0.303121, 0.410828, 0.623875", \
+            "0.117297, 0.249955, 0.301151, 0.365974, 0.448451, 0.554068, 0.72134", \
+            "0.198864, 0.386925, 0.461338, 0.555571, 0.675974, 0.828015, 1.02079" \
           );
         }
       }
@@ -458,26 +458,26 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00714785, 0.00950999, 0.00983181, 0.0100005, 0.0101196, 0.0102137, 0.0102659", \
-            "0.0088858, 0.00840724, 0.00876339, 0.00910454, 0.00940953, 0.00964526, 0.00980665", \
-            "0.0127292, 0.00938112, 0.00919019, 0.00929058, 0.00945874, 0.00964811, 0.00981153", \
-            "0.0190454, 0.0134114, 0.0119762, 0.0110644, 0.0105681, 0.0103188, 0.0102292", \
-            "0.0339207, 0.023035, 0.0202463, 0.0175863, 0.0152129, 0.0134545, 0.0122536", \
-            "0.0645062, 0.0468366, 0.0412925, 0.0354824, 0.029707, 0.0244197, 0.0200621", \
-            "0.126775, 0.100737, 0.0910538, 0.0800943, 0.0682675, 0.0562848, 0.0449712" \
+            "0.0072136, 0.00955875, 0.00985386, 0.0100544, 0.0101821, 0.0102694, 0.0103207", \
+            "0.0091857, 0.00871916, 0.00902076, 0.00936557, 0.00968023, 0.00992287, 0.0100952", \
+            "0.0122747, 0.00962412, 0.00946594, 0.00951053, 0.00967673, 0.00987389, 0.0100404", \
+            "0.019181, 0.0131775, 0.0120523, 0.0112046, 0.0106823, 0.0104323, 0.010348", \
+            "0.0339286, 0.0230033, 0.0201996, 0.0175428, 0.0152487, 0.0135005, 0.0123036", \
+            "0.0644767, 0.0468189, 0.0412762, 0.0354634, 0.0296853, 0.0244288, 0.0200777", \
+            "0.12677, 0.100728, 0.0910444, 0.080085, 0.0682585, 0.0562805, 0.0449619" \
           );
         }
         fall_power (energy_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0064803, 0.00905338, 0.00930521, 0.00947152, 0.00957823, 0.00964595, 0.00968654", \
-            "0.00702718, 0.00751196, 0.00815663, 0.00854678, 0.00884094, 0.00904983, 0.0091883", \
-            "0.0115077, 0.00845314, 0.00820536, 0.00860105, 0.0088551, 0.00905925, 0.00921423", \
-            "0.0172903, 0.0119052, 0.0106821, 0.00987708, 0.00970466, 0.00961841, 0.00960011", \
-            "0.0319745, 0.0203024, 0.0176905, 0.0154497, 0.013448, 0.0121351, 0.0112547", \
-            "0.0624814, 0.0426596, 0.0368387, 0.0311236, 0.0258404, 0.0212743, 0.0176862", \
-            "0.124672, 0.0949997, 0.084193, 0.0723735, 0.0603455, 0.0489582, 0.0388292" \
+            "0.00655428, 0.00911007, 0.00936496, 0.0095328, 0.00964124, 0.00970906, 0.00975093", \
+            "0.00794318, 0.00812125, 0.00851951, 0.00889498, 0.00919762, 0.00941453, 0.0095631", \
+            "0.0108177, 0.008669, 0.00872012, 0.00891409, 0.00915181, 0.00936198, 0.00952425", \
+            "0.0175114, 0.0115445, 0.0106905, 0.0101423, 0.00987024, 0.00977394, 0.00975891", \
+            "0.0320719, 0.0202812, 0.0176509, 0.015352, 0.013517, 0.0122053, 0.0113288", \
+            "0.0624706, 0.0426425, 0.0368213, 0.0311068, 0.025808, 0.0212828, 0.0177151", \
+            "0.124662, 0.094991, 0.0841843, 0.0723647, 0.0603369, 0.048948, 0.0388198" \
           );
         }
       }
@@ -518,11 +518,11 @@ library (swpecl_fast_1p32V_m40C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00498051;
-      rise_capacitance : 0.0049817;
-      fall_capacitance : 0.00497932;
-      rise_capacitance_range (0.00496505, 0.00502067);
-      fall_capacitance_range (0.00493405, 0.00501954);
+      capacitance : 0.00482039;
+      rise_capacitance : 0.00483419;
+      fall_capacitance : 0.0048066;
+      rise_capacitance_range (0.00405085, 0.00497988);
+      fall_capacitance_range (0.00397113, 0.00497973);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -541,52 +541,52 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.039837, 0.0850308, 0.114021, 0.161715, 0.241419, 0.374161, 0.595341", \
-            "0.0687032, 0.115067, 0.143976, 0.191638, 0.271339, 0.404093, 0.62528", \
-            "0.0887617, 0.136155, 0.16479, 0.212313, 0.291969, 0.424721, 0.645888", \
-            "0.113512, 0.165694, 0.194187, 0.241851, 0.321392, 0.454007, 0.675098", \
-            "0.148473, 0.207411, 0.236196, 0.283639, 0.363031, 0.495579, 0.716554", \
-            "0.195418, 0.265171, 0.295801, 0.343677, 0.423279, 0.55572, 0.776567", \
-            "0.256721, 0.342537, 0.378345, 0.429143, 0.510656, 0.645398, 0.867745" \
+            "0.039821, 0.0850568, 0.114046, 0.161743, 0.241448, 0.374192, 0.595373", \
+            "0.0689267, 0.114578, 0.143598, 0.191359, 0.271126, 0.403916, 0.625128", \
+            "0.0877066, 0.135213, 0.164219, 0.211884, 0.291607, 0.424381, 0.645589", \
+            "0.113749, 0.164816, 0.193711, 0.241383, 0.321056, 0.453695, 0.674828", \
+            "0.148892, 0.206861, 0.235813, 0.283219, 0.362711, 0.495365, 0.716335", \
+            "0.195479, 0.265005, 0.295488, 0.343335, 0.423022, 0.555539, 0.776417", \
+            "0.256829, 0.342536, 0.378245, 0.428886, 0.510445, 0.645243, 0.867613" \
           );
         }
         rise_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0120328, 0.0699796, 0.111957, 0.181625, 0.298334, 0.492879, 0.817136", \
-            "0.0182871, 0.070656, 0.112479, 0.181745, 0.298346, 0.492947, 0.817202", \
-            "0.0262379, 0.0718358, 0.113189, 0.181921, 0.298609, 0.493045, 0.817166", \
-            "0.0298299, 0.0757376, 0.114652, 0.182723, 0.299113, 0.493195, 0.817162", \
-            "0.0372786, 0.0816232, 0.118354, 0.18476, 0.299959, 0.493923, 0.817651", \
-            "0.0473766, 0.0940263, 0.12762, 0.190685, 0.303452, 0.496042, 0.818912", \
-            "0.0674387, 0.119472, 0.149924, 0.20742, 0.31611, 0.505835, 0.825638" \
+            "0.0117426, 0.0699664, 0.111955, 0.181616, 0.298329, 0.492876, 0.817136", \
+            "0.0145008, 0.0701477, 0.111987, 0.181621, 0.298333, 0.492877, 0.817138", \
+            "0.0180326, 0.0711821, 0.112475, 0.181792, 0.298336, 0.492878, 0.817138", \
+            "0.023609, 0.0734532, 0.113765, 0.182564, 0.298829, 0.493049, 0.817138", \
+            "0.0321215, 0.0791071, 0.116922, 0.184183, 0.299904, 0.4938, 0.817602", \
+            "0.0452468, 0.092433, 0.126356, 0.189963, 0.303287, 0.495946, 0.818833", \
+            "0.0660425, 0.118449, 0.148697, 0.206687, 0.315589, 0.505645, 0.825586" \
           );
         }
         cell_fall (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0445949, 0.0840307, 0.10727, 0.145223, 0.208505, 0.313819, 0.489248", \
-            "0.0731937, 0.113636, 0.136704, 0.174739, 0.238003, 0.343307, 0.518744", \
-            "0.0920761, 0.135177, 0.158307, 0.196203, 0.259446, 0.364723, 0.540109", \
-            "0.117254, 0.16377, 0.187412, 0.225438, 0.288721, 0.393852, 0.569102", \
-            "0.148457, 0.202339, 0.226836, 0.264975, 0.328093, 0.433317, 0.60867", \
-            "0.188984, 0.252679, 0.279616, 0.319078, 0.382792, 0.488079, 0.663236", \
-            "0.237493, 0.315371, 0.347375, 0.391074, 0.457622, 0.565628, 0.743039" \
+            "0.0446158, 0.0840575, 0.107303, 0.145257, 0.208542, 0.313857, 0.489286", \
+            "0.0732546, 0.113341, 0.136636, 0.174635, 0.237959, 0.343302, 0.518752", \
+            "0.091817, 0.134355, 0.157852, 0.195781, 0.259036, 0.364342, 0.53977", \
+            "0.116723, 0.163148, 0.186838, 0.224974, 0.288425, 0.393534, 0.568829", \
+            "0.148954, 0.202024, 0.226396, 0.264574, 0.327782, 0.433083, 0.608455", \
+            "0.189269, 0.252727, 0.279384, 0.318821, 0.382553, 0.487873, 0.663069", \
+            "0.237592, 0.315527, 0.34739, 0.390927, 0.457461, 0.565482, 0.742924" \
           );
         }
         fall_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0121939, 0.0555325, 0.0866183, 0.138719, 0.226451, 0.372852, 0.616903", \
-            "0.017708, 0.0570564, 0.0870434, 0.138977, 0.226578, 0.372975, 0.61693", \
-            "0.0238511, 0.0592984, 0.0891905, 0.13948, 0.226895, 0.372991, 0.617038", \
-            "0.02906, 0.062741, 0.0913517, 0.141239, 0.227928, 0.373488, 0.617054", \
-            "0.0372351, 0.0703281, 0.0962105, 0.144526, 0.229567, 0.374856, 0.61812", \
-            "0.0480134, 0.0844703, 0.1081, 0.152672, 0.234815, 0.377798, 0.620194", \
-            "0.0674547, 0.108813, 0.131232, 0.172153, 0.250369, 0.390264, 0.629103" \
+            "0.0120519, 0.0554933, 0.0865959, 0.138711, 0.226444, 0.372847, 0.616904", \
+            "0.014416, 0.0558324, 0.0867195, 0.138738, 0.22645, 0.372851, 0.616906", \
+            "0.0179825, 0.05779, 0.0878248, 0.139209, 0.226507, 0.372852, 0.616906", \
+            "0.0236826, 0.0612555, 0.0902933, 0.140916, 0.227564, 0.373346, 0.616918", \
+            "0.0322754, 0.0682436, 0.095069, 0.143694, 0.229365, 0.374724, 0.617981", \
+            "0.0454476, 0.082247, 0.106431, 0.151741, 0.234366, 0.377701, 0.620045", \
+            "0.0661888, 0.107344, 0.129886, 0.171244, 0.249849, 0.390046, 0.628952" \
           );
         }
       }
@@ -596,26 +596,26 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0137927, 0.015019, 0.0151525, 0.0152362, 0.0152851, 0.015315, 0.0153325", \
-            "0.0140431, 0.0144571, 0.0146585, 0.0148183, 0.0149344, 0.0150114, 0.01506", \
-            "0.0151957, 0.0150842, 0.0153533, 0.0155659, 0.0157241, 0.0158384, 0.0159146", \
-            "0.0160619, 0.0161192, 0.0161827, 0.0162849, 0.0164587, 0.016595, 0.0166941", \
-            "0.0201684, 0.019196, 0.0192434, 0.0193625, 0.0194971, 0.0196348, 0.0197579", \
-            "0.0292278, 0.026463, 0.0263287, 0.0262943, 0.0263483, 0.0264525, 0.0265645", \
-            "0.047416, 0.0423158, 0.0418355, 0.0415149, 0.0413464, 0.0413031, 0.0413408" \
+            "0.0137863, 0.0150229, 0.0151572, 0.0152403, 0.0152901, 0.0153186, 0.0153361", \
+            "0.0137184, 0.0144994, 0.0147167, 0.0148928, 0.0150211, 0.0151059, 0.0151602", \
+            "0.0143572, 0.0147867, 0.0149989, 0.0151955, 0.0153554, 0.0154707, 0.015548", \
+            "0.0160977, 0.0159539, 0.0161192, 0.0163053, 0.0164815, 0.0166256, 0.0167312", \
+            "0.0201881, 0.0191007, 0.019162, 0.0192859, 0.0194405, 0.0195919, 0.01972", \
+            "0.0290718, 0.0264167, 0.0262861, 0.026264, 0.0263262, 0.026435, 0.0265567", \
+            "0.0474184, 0.0422832, 0.0418062, 0.041492, 0.041329, 0.0412907, 0.041331" \
           );
         }
         fall_power (energy_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0134506, 0.0147217, 0.0148628, 0.0149398, 0.0149889, 0.0150278, 0.0150484", \
-            "0.0133676, 0.0140966, 0.0142954, 0.0144466, 0.0145548, 0.0146279, 0.0146741", \
-            "0.015143, 0.01476, 0.0151804, 0.0154005, 0.01555, 0.015652, 0.0157184", \
-            "0.0159939, 0.0162222, 0.016422, 0.0164216, 0.0166369, 0.0167728, 0.0168637", \
-            "0.0203319, 0.0193388, 0.019403, 0.0195898, 0.019764, 0.01988, 0.0199955", \
-            "0.0294189, 0.0266075, 0.0265807, 0.0266067, 0.0267044, 0.026839, 0.0269531", \
-            "0.0478877, 0.042424, 0.0420319, 0.0418009, 0.0417192, 0.041742, 0.0418151" \
+            "0.0134443, 0.0147288, 0.0148631, 0.014949, 0.0150015, 0.0150355, 0.0150567", \
+            "0.0134674, 0.0143918, 0.0146106, 0.0147775, 0.0148961, 0.0149742, 0.0150239", \
+            "0.0142394, 0.0147683, 0.0149966, 0.0151919, 0.0153405, 0.0154454, 0.0155137", \
+            "0.0161573, 0.0160319, 0.0162319, 0.0164324, 0.0166061, 0.0167382, 0.0168306", \
+            "0.0204627, 0.0192564, 0.0193703, 0.0195323, 0.0197038, 0.0198536, 0.0199693", \
+            "0.0295177, 0.0265968, 0.0265336, 0.0265783, 0.0266884, 0.0268207, 0.0269437", \
+            "0.0479309, 0.0424138, 0.0419976, 0.0417771, 0.0417049, 0.0417326, 0.0418087" \
           );
         }
       }
@@ -656,11 +656,11 @@ library (swpecl_fast_1p32V_m40C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00908827;
-      rise_capacitance : 0.00908932;
-      fall_capacitance : 0.00908723;
-      rise_capacitance_range (0.00904864, 0.00916424);
-      fall_capacitance_range (0.00901561, 0.00917848);
+      capacitance : 0.00878314;
+      rise_capacitance : 0.00880898;
+      fall_capacitance : 0.00875731;
+      rise_capacitance_range (0.00727629, 0.00908894);
+      fall_capacitance_range (0.0071088, 0.00908856);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -679,52 +679,52 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0382835, 0.0832091, 0.112181, 0.159865, 0.239564, 0.372303, 0.59348", \
-            "0.0665835, 0.112714, 0.141564, 0.189221, 0.268919, 0.401685, 0.622862", \
-            "0.0854306, 0.132856, 0.161422, 0.209032, 0.288651, 0.421354, 0.64252", \
-            "0.109168, 0.161142, 0.189729, 0.237172, 0.316824, 0.449371, 0.670458", \
-            "0.143716, 0.201348, 0.230106, 0.277287, 0.356688, 0.489328, 0.710251", \
-            "0.188546, 0.257104, 0.287531, 0.335191, 0.41485, 0.547366, 0.768188", \
-            "0.248055, 0.332036, 0.367469, 0.417914, 0.499455, 0.634382, 0.856813" \
+            "0.0382797, 0.0832269, 0.112204, 0.159892, 0.239591, 0.372331, 0.593509", \
+            "0.0667685, 0.112139, 0.141146, 0.188897, 0.268656, 0.401441, 0.62265", \
+            "0.0848396, 0.131893, 0.160901, 0.208546, 0.288255, 0.421021, 0.642222", \
+            "0.109916, 0.160273, 0.189123, 0.236775, 0.316446, 0.449067, 0.670188", \
+            "0.143784, 0.200733, 0.229576, 0.276954, 0.356426, 0.48906, 0.710023", \
+            "0.188776, 0.256913, 0.287118, 0.334906, 0.414619, 0.547145, 0.768005", \
+            "0.248201, 0.332138, 0.367346, 0.417701, 0.499296, 0.63422, 0.856687" \
           );
         }
         rise_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0115844, 0.0699038, 0.111925, 0.18159, 0.298299, 0.492844, 0.817106", \
-            "0.0180294, 0.0702861, 0.112371, 0.181802, 0.298391, 0.492872, 0.817165", \
-            "0.0264957, 0.0722374, 0.113175, 0.181913, 0.298536, 0.493016, 0.817165", \
-            "0.0290155, 0.0756557, 0.114146, 0.182746, 0.299004, 0.4932, 0.817182", \
-            "0.0369504, 0.0812869, 0.117389, 0.184616, 0.300118, 0.493976, 0.817653", \
-            "0.04834, 0.0941358, 0.127367, 0.190717, 0.303766, 0.496238, 0.818953", \
-            "0.068191, 0.119555, 0.149117, 0.207279, 0.31619, 0.506229, 0.826068" \
+            "0.0114156, 0.0698848, 0.11191, 0.181581, 0.298296, 0.492844, 0.817105", \
+            "0.0143653, 0.0700783, 0.111939, 0.181587, 0.2983, 0.492847, 0.817107", \
+            "0.0179248, 0.0710864, 0.112448, 0.181785, 0.298303, 0.492846, 0.817106", \
+            "0.0235418, 0.0732346, 0.113683, 0.182556, 0.298826, 0.493038, 0.817106", \
+            "0.0321615, 0.0787252, 0.116737, 0.184161, 0.299925, 0.493803, 0.81759", \
+            "0.0455518, 0.0918432, 0.125994, 0.189935, 0.303451, 0.496073, 0.818873", \
+            "0.0668009, 0.117799, 0.14807, 0.206475, 0.315894, 0.50616, 0.825955" \
           );
         }
         cell_fall (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0427475, 0.0816112, 0.104807, 0.142737, 0.206007, 0.311316, 0.486742", \
-            "0.0712925, 0.110866, 0.133934, 0.171849, 0.235105, 0.340435, 0.51586", \
-            "0.0895375, 0.13142, 0.154495, 0.192359, 0.255504, 0.360803, 0.536171", \
-            "0.112157, 0.158741, 0.182247, 0.220161, 0.283474, 0.38856, 0.56379", \
-            "0.143308, 0.19573, 0.219994, 0.257941, 0.321073, 0.426307, 0.601623", \
-            "0.182158, 0.244225, 0.270688, 0.309992, 0.373619, 0.478901, 0.654063", \
-            "0.228471, 0.304681, 0.336081, 0.379323, 0.445757, 0.553856, 0.731404" \
+            "0.0427607, 0.0816404, 0.104837, 0.14277, 0.206044, 0.311353, 0.486779", \
+            "0.0708562, 0.110481, 0.133718, 0.171694, 0.235005, 0.340342, 0.515786", \
+            "0.0886561, 0.130562, 0.154016, 0.191914, 0.255144, 0.360434, 0.535853", \
+            "0.112564, 0.158092, 0.181647, 0.219722, 0.283166, 0.388255, 0.56353", \
+            "0.143514, 0.195412, 0.219543, 0.257601, 0.320765, 0.426038, 0.601408", \
+            "0.182245, 0.244219, 0.270484, 0.309692, 0.373389, 0.478721, 0.653897", \
+            "0.228647, 0.304777, 0.336088, 0.379175, 0.445577, 0.553705, 0.731273" \
           );
         }
         fall_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0119203, 0.0552885, 0.0864725, 0.138657, 0.226416, 0.372821, 0.616877", \
-            "0.0184786, 0.0566683, 0.0871138, 0.138802, 0.226523, 0.372965, 0.616929", \
-            "0.0252766, 0.058899, 0.0890138, 0.139634, 0.226837, 0.373048, 0.616977", \
-            "0.0293102, 0.063443, 0.091236, 0.141245, 0.227849, 0.373578, 0.616975", \
-            "0.0366274, 0.0700772, 0.0960689, 0.143968, 0.229702, 0.374983, 0.618034", \
-            "0.0479078, 0.083588, 0.107168, 0.152295, 0.234863, 0.37811, 0.620186", \
-            "0.0682481, 0.108238, 0.130396, 0.171859, 0.250426, 0.390815, 0.629574" \
+            "0.0116999, 0.0552502, 0.0864545, 0.138645, 0.226408, 0.372817, 0.616875", \
+            "0.0143045, 0.0556403, 0.0865769, 0.138675, 0.226415, 0.372819, 0.616877", \
+            "0.0179261, 0.0575795, 0.0877118, 0.139179, 0.22648, 0.372821, 0.616877", \
+            "0.0236267, 0.0608661, 0.0900363, 0.140834, 0.227567, 0.373356, 0.616893", \
+            "0.0323451, 0.0676754, 0.0946524, 0.143499, 0.229332, 0.374752, 0.617994", \
+            "0.0457588, 0.0815576, 0.105827, 0.151447, 0.234402, 0.377853, 0.62013", \
+            "0.0669213, 0.106717, 0.129134, 0.170772, 0.24992, 0.390543, 0.629461" \
           );
         }
       }
@@ -734,26 +734,26 @@ library (swpecl_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0262277, 0.0286972, 0.0289492, 0.0291034, 0.0291931, 0.0292457, 0.0292766", \
-            "0.0267868, 0.0277805, 0.0282018, 0.0285279, 0.028761, 0.0289146, 0.029012", \
-            "0.0288628, 0.0289338, 0.0294458, 0.029863, 0.030181, 0.0304046, 0.0305555", \
-            "0.0307339, 0.0308563, 0.0310383, 0.0312292, 0.0315717, 0.0318403, 0.0320309", \
-            "0.0392267, 0.0372018, 0.0373122, 0.0375546, 0.0378298, 0.0381032, 0.0383494", \
-            "0.0575269, 0.0519212, 0.0516631, 0.0516124, 0.0517318, 0.0519485, 0.0521752", \
-            "0.0939971, 0.083712, 0.0827696, 0.082162, 0.0818546, 0.0817932, 0.0818776" \
+            "0.0262131, 0.0287066, 0.0289613, 0.0291156, 0.0292057, 0.0292579, 0.0292905", \
+            "0.0261008, 0.0276933, 0.0281248, 0.0284724, 0.0287235, 0.0288891, 0.0289961", \
+            "0.0274057, 0.0283098, 0.0287353, 0.029126, 0.0294416, 0.0296681, 0.0298214", \
+            "0.0309454, 0.0307059, 0.031045, 0.0314192, 0.0317707, 0.0320554, 0.0322652", \
+            "0.0392305, 0.0370822, 0.0372222, 0.03748, 0.0377952, 0.0380991, 0.0383533", \
+            "0.0571547, 0.0518071, 0.0515721, 0.0515504, 0.0516915, 0.0519177, 0.0521631", \
+            "0.0940501, 0.0836319, 0.0827111, 0.0821174, 0.0818234, 0.0817688, 0.0818633" \
           );
         }
         fall_power (energy_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0256826, 0.028264, 0.0285299, 0.0286746, 0.0287663, 0.028837, 0.0288771", \
-            "0.0259675, 0.0271683, 0.0275306, 0.0278155, 0.0280207, 0.0281572, 0.0282419", \
-            "0.0289591, 0.0286253, 0.0293954, 0.0298622, 0.0301649, 0.0303692, 0.0305006", \
-            "0.0308598, 0.0312015, 0.0317521, 0.0316998, 0.0321126, 0.0323767, 0.0325516", \
-            "0.0397006, 0.0375559, 0.0378252, 0.0381703, 0.0385225, 0.0387508, 0.0389802", \
-            "0.0581827, 0.0524177, 0.0522847, 0.0523606, 0.052546, 0.0528434, 0.0530482", \
-            "0.0951767, 0.0839958, 0.0832467, 0.0828307, 0.0826953, 0.0827561, 0.0829154" \
+            "0.0256877, 0.0282752, 0.0285285, 0.0286886, 0.0287866, 0.02885, 0.0288868", \
+            "0.0257913, 0.0276483, 0.0280797, 0.0284085, 0.0286389, 0.0287909, 0.0288915", \
+            "0.0273332, 0.0284383, 0.0288946, 0.0292802, 0.029573, 0.0297769, 0.0299113", \
+            "0.0312188, 0.0310153, 0.0314218, 0.0318223, 0.0321674, 0.0324278, 0.0326076", \
+            "0.0399139, 0.037527, 0.0377713, 0.0381036, 0.0384493, 0.0387479, 0.0389797", \
+            "0.0581529, 0.05228, 0.0521789, 0.0522884, 0.0525225, 0.0527928, 0.0530413", \
+            "0.0951487, 0.0839897, 0.0831899, 0.082781, 0.0826639, 0.0827391, 0.0829005" \
           );
         }
       }

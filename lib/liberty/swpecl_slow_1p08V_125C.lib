@@ -1,6 +1,6 @@
 /* swpecl Liberty: made by `make char` (python -m swpecl.char); do not edit */
 library (swpecl_slow_1p08V_125C) {
-  comment : "swpecl, ngspice 45 on the extracted netlists (build/pex), mos_ss, 125 C; input: linear ramp, 20-80 % = index_1; delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, less 1/2 C V^2; input capacitance: input charge of the edge / VDD";
+  comment : "swpecl, ngspice 45 on the extracted netlists (build/pex), mos_ss, 125 C; input: linear ramp, 20-80 % = index_1; delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, less 1/2 C V^2; input capacitance: input charge during the 0-100 % ramp / VDD";
   delay_model : "table_lookup";
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -104,11 +104,11 @@ library (swpecl_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00456866;
-      rise_capacitance : 0.00457065;
-      fall_capacitance : 0.00456666;
-      rise_capacitance_range (0.00456156, 0.00460124);
-      fall_capacitance_range (0.00453134, 0.00458623);
+      capacitance : 0.00392906;
+      rise_capacitance : 0.00396049;
+      fall_capacitance : 0.00389763;
+      rise_capacitance_range (0.00352928, 0.00457026);
+      fall_capacitance_range (0.00349309, 0.00456961);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -127,52 +127,52 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0300288, 0.134008, 0.20513, 0.322606, 0.5192, 0.846798, 1.39275", \
-            "0.0597786, 0.16859, 0.240017, 0.357684, 0.554423, 0.882136, 1.42816", \
-            "0.0781978, 0.203876, 0.27514, 0.392927, 0.589785, 0.917554, 1.46364", \
-            "0.103271, 0.275007, 0.34633, 0.464049, 0.660963, 0.988822, 1.53497", \
-            "0.134592, 0.391728, 0.485894, 0.607156, 0.803901, 1.13173, 1.67788", \
-            "0.171153, 0.55188, 0.695679, 0.871841, 1.0904, 1.418, 1.96388", \
-            "0.211252, 0.759799, 0.977939, 1.24781, 1.58078, 1.98764, 2.5373" \
+            "0.0300507, 0.134059, 0.205186, 0.322661, 0.51926, 0.846857, 1.39281", \
+            "0.0601802, 0.168857, 0.24026, 0.357969, 0.554742, 0.882457, 1.42849", \
+            "0.0788447, 0.203938, 0.275374, 0.393173, 0.590045, 0.917843, 1.46393", \
+            "0.103708, 0.275047, 0.346393, 0.464164, 0.661083, 0.988958, 1.53512", \
+            "0.134711, 0.39184, 0.485989, 0.607167, 0.803959, 1.13178, 1.67795", \
+            "0.171308, 0.55197, 0.695723, 0.871892, 1.09038, 1.41802, 1.96392", \
+            "0.211349, 0.759822, 0.977974, 1.24785, 1.58079, 1.98766, 2.53731" \
           );
         }
         rise_transition (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020799, 0.166721, 0.268353, 0.43644, 0.71788, 1.18697, 1.96878", \
-            "0.037742, 0.166904, 0.268464, 0.436498, 0.717939, 1.18699, 1.96881", \
-            "0.0544074, 0.169072, 0.268672, 0.436588, 0.717937, 1.18702, 1.96881", \
-            "0.0809946, 0.191167, 0.276648, 0.436634, 0.717959, 1.18701, 1.96882", \
-            "0.122838, 0.267736, 0.332007, 0.463918, 0.72107, 1.18698, 1.96883", \
-            "0.187961, 0.410089, 0.489856, 0.59466, 0.798397, 1.20631, 1.9688", \
-            "0.294555, 0.633338, 0.755671, 0.904603, 1.09308, 1.40397, 2.04511" \
+            "0.0207847, 0.166709, 0.268345, 0.436434, 0.717886, 1.18697, 1.96878", \
+            "0.035376, 0.166717, 0.26835, 0.436429, 0.717882, 1.18697, 1.96878", \
+            "0.0520907, 0.168294, 0.268349, 0.43643, 0.717883, 1.18697, 1.96878", \
+            "0.0793087, 0.190408, 0.276047, 0.436429, 0.717883, 1.18697, 1.96878", \
+            "0.121507, 0.267009, 0.331573, 0.463537, 0.720826, 1.18697, 1.96878", \
+            "0.187271, 0.409724, 0.489495, 0.594368, 0.798236, 1.20615, 1.96878", \
+            "0.294241, 0.63307, 0.755514, 0.904431, 1.0929, 1.40388, 2.04502" \
           );
         }
         cell_fall (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0268865, 0.110572, 0.167842, 0.262449, 0.420792, 0.684653, 1.1244", \
-            "0.0562512, 0.146312, 0.203733, 0.298475, 0.456931, 0.720865, 1.16065", \
-            "0.074297, 0.182502, 0.239914, 0.334673, 0.493185, 0.75716, 1.19698", \
-            "0.100524, 0.254388, 0.313086, 0.40773, 0.566198, 0.830197, 1.27003", \
-            "0.134662, 0.366662, 0.450926, 0.554907, 0.712948, 0.976698, 1.41642", \
-            "0.177421, 0.52478, 0.654014, 0.81181, 1.00627, 1.27063, 1.70962", \
-            "0.229453, 0.737746, 0.935334, 1.17842, 1.47707, 1.84083, 2.29878" \
+            "0.0269122, 0.110627, 0.167898, 0.262506, 0.42085, 0.684711, 1.12445", \
+            "0.0565216, 0.146533, 0.204016, 0.298791, 0.457253, 0.721193, 1.16098", \
+            "0.0751559, 0.182617, 0.240113, 0.334943, 0.493463, 0.75745, 1.19728", \
+            "0.10097, 0.254523, 0.313126, 0.407834, 0.566332, 0.830335, 1.27018", \
+            "0.134798, 0.366867, 0.451066, 0.55493, 0.712986, 0.976756, 1.41649", \
+            "0.177443, 0.524905, 0.654096, 0.811892, 1.00634, 1.27064, 1.70965", \
+            "0.229569, 0.737799, 0.935396, 1.17845, 1.47711, 1.84085, 2.2988" \
           );
         }
         fall_transition (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0156153, 0.125837, 0.202631, 0.329644, 0.542312, 0.896769, 1.48754", \
-            "0.0317282, 0.126116, 0.202698, 0.329741, 0.542376, 0.896833, 1.48757", \
-            "0.0486045, 0.130071, 0.202972, 0.329745, 0.542455, 0.896861, 1.48759", \
-            "0.0728035, 0.15555, 0.215307, 0.331015, 0.542423, 0.896861, 1.48759", \
-            "0.114205, 0.232688, 0.277659, 0.367348, 0.551006, 0.896811, 1.48756", \
-            "0.179347, 0.366025, 0.43016, 0.510459, 0.644574, 0.931942, 1.48815", \
-            "0.286677, 0.580369, 0.680915, 0.801438, 0.950937, 1.15941, 1.6018" \
+            "0.0155611, 0.125825, 0.202625, 0.329639, 0.542315, 0.896773, 1.48754", \
+            "0.029874, 0.125838, 0.202633, 0.329636, 0.542313, 0.896772, 1.48754", \
+            "0.0454483, 0.129156, 0.202631, 0.329637, 0.542313, 0.896772, 1.48754", \
+            "0.0714064, 0.154892, 0.214739, 0.330838, 0.542313, 0.896772, 1.48754", \
+            "0.11292, 0.232012, 0.27709, 0.366853, 0.550872, 0.896772, 1.48754", \
+            "0.178802, 0.365717, 0.429823, 0.510177, 0.644484, 0.931768, 1.48803", \
+            "0.286305, 0.580225, 0.680763, 0.801224, 0.950781, 1.15924, 1.60171" \
           );
         }
       }
@@ -182,26 +182,26 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00163792, 0.00191238, 0.00193268, 0.00194448, 0.0019508, 0.00195778, 0.00196111", \
-            "0.00147696, 0.00174677, 0.00180918, 0.00185594, 0.00188927, 0.00191181, 0.00192605", \
-            "0.00153721, 0.00166995, 0.00174208, 0.00180513, 0.00185425, 0.00188895, 0.00191205", \
-            "0.00163609, 0.00162762, 0.00168474, 0.00174893, 0.00181, 0.00185962, 0.00189551", \
-            "0.00199607, 0.0017224, 0.00171022, 0.00173167, 0.00177402, 0.00182345, 0.00186746", \
-            "0.00288495, 0.00214063, 0.00201325, 0.00191661, 0.00186607, 0.00185609, 0.00187164", \
-            "0.00489067, 0.00335488, 0.00300589, 0.00268385, 0.00240978, 0.0022052, 0.00207676" \
+            "0.00164024, 0.00191506, 0.00193471, 0.00194739, 0.00195491, 0.00196059, 0.001964", \
+            "0.00146948, 0.00176525, 0.00182804, 0.00187558, 0.001909, 0.00193148, 0.00194577", \
+            "0.00149249, 0.00168858, 0.00176027, 0.00182335, 0.00187226, 0.00190741, 0.00193061", \
+            "0.00162381, 0.00163991, 0.00169448, 0.00175845, 0.00181959, 0.0018692, 0.00190508", \
+            "0.001993, 0.00172162, 0.00171468, 0.00173605, 0.00177915, 0.00182874, 0.00187258", \
+            "0.00288414, 0.00213953, 0.0020116, 0.00191819, 0.00186791, 0.00185817, 0.00187427", \
+            "0.00489027, 0.00335434, 0.0030054, 0.00268331, 0.00240978, 0.00220607, 0.00207833" \
           );
         }
         fall_power (energy_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00164956, 0.00190652, 0.00192279, 0.00193335, 0.00194021, 0.00194554, 0.00194978", \
-            "0.00146856, 0.00174996, 0.0018077, 0.00184925, 0.00187789, 0.00189715, 0.00191023", \
-            "0.00150871, 0.00167734, 0.00175093, 0.00180994, 0.0018532, 0.00188331, 0.0019033", \
-            "0.0015948, 0.00162318, 0.00169581, 0.0017638, 0.00182136, 0.0018653, 0.00189596", \
-            "0.00197272, 0.00172355, 0.00171205, 0.00174899, 0.00179638, 0.00184281, 0.00188078", \
-            "0.00289319, 0.0021532, 0.00202958, 0.00193813, 0.00189778, 0.00189216, 0.00190411", \
-            "0.0049433, 0.00345281, 0.00309075, 0.00275733, 0.00247839, 0.00227364, 0.00214326" \
+            "0.00165256, 0.0019109, 0.00192718, 0.00193769, 0.00194496, 0.00194963, 0.00195395", \
+            "0.00143379, 0.00177795, 0.00183595, 0.00187794, 0.00190705, 0.00192578, 0.0019394", \
+            "0.00144577, 0.00170136, 0.00177446, 0.00183362, 0.00187722, 0.00190732, 0.00192785", \
+            "0.00157905, 0.00164214, 0.00170849, 0.00177602, 0.00183362, 0.00187756, 0.00190822", \
+            "0.00196599, 0.00171392, 0.00172104, 0.00175498, 0.00180273, 0.00184916, 0.00188713", \
+            "0.00289159, 0.0021525, 0.00202685, 0.00194157, 0.00190098, 0.00189533, 0.00190725", \
+            "0.00494322, 0.00345257, 0.00309036, 0.00275685, 0.0024778, 0.00227468, 0.00214482" \
           );
         }
       }
@@ -242,11 +242,11 @@ library (swpecl_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00823316;
-      rise_capacitance : 0.00823632;
-      fall_capacitance : 0.00823;
-      rise_capacitance_range (0.00821806, 0.00830606);
-      fall_capacitance_range (0.00816686, 0.00826489);
+      capacitance : 0.0069745;
+      rise_capacitance : 0.00703618;
+      fall_capacitance : 0.00691283;
+      rise_capacitance_range (0.00618056, 0.00823583);
+      fall_capacitance_range (0.00610693, 0.00823481);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -265,52 +265,52 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0270889, 0.131347, 0.202473, 0.31995, 0.516546, 0.844142, 1.3901", \
-            "0.055248, 0.165973, 0.23735, 0.355037, 0.551779, 0.879478, 1.4255", \
-            "0.071455, 0.201208, 0.272522, 0.390295, 0.587139, 0.914893, 1.46098", \
-            "0.0934145, 0.272251, 0.343672, 0.461426, 0.658325, 0.986165, 1.53232", \
-            "0.120179, 0.387628, 0.48286, 0.604497, 0.801276, 1.12908, 1.67524", \
-            "0.151234, 0.545691, 0.691042, 0.868419, 1.08776, 1.41537, 1.96124", \
-            "0.184173, 0.75051, 0.970921, 1.24262, 1.57694, 1.98482, 2.53468" \
+            "0.0270999, 0.131398, 0.202529, 0.320006, 0.516604, 0.844201, 1.39016", \
+            "0.055425, 0.166195, 0.237605, 0.355315, 0.552088, 0.879802, 1.42583", \
+            "0.0719845, 0.201283, 0.272724, 0.39052, 0.58739, 0.915186, 1.46128", \
+            "0.0936823, 0.272339, 0.343751, 0.461517, 0.658435, 0.986309, 1.53247", \
+            "0.12039, 0.387769, 0.482947, 0.604531, 0.801319, 1.12913, 1.6753", \
+            "0.151391, 0.545794, 0.691119, 0.868479, 1.08775, 1.41538, 1.96128", \
+            "0.184229, 0.750576, 0.970979, 1.24265, 1.57696, 1.98483, 2.53468" \
           );
         }
         rise_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0172402, 0.163062, 0.264692, 0.432778, 0.714227, 1.1833, 1.96511", \
-            "0.0351748, 0.163388, 0.264897, 0.432871, 0.714256, 1.18334, 1.96514", \
-            "0.0513682, 0.165426, 0.265019, 0.43282, 0.7143, 1.18338, 1.96513", \
-            "0.0758659, 0.188009, 0.2734, 0.432932, 0.714271, 1.18338, 1.96514", \
-            "0.11368, 0.265492, 0.329642, 0.460833, 0.717515, 1.18336, 1.96516", \
-            "0.175361, 0.406784, 0.487322, 0.592447, 0.79552, 1.2029, 1.96516", \
-            "0.276773, 0.628132, 0.751938, 0.901882, 1.09092, 1.40128, 2.04189" \
+            "0.0171249, 0.163048, 0.264684, 0.432774, 0.714225, 1.18331, 1.96512", \
+            "0.0327428, 0.163061, 0.26469, 0.432773, 0.714222, 1.18331, 1.96512", \
+            "0.0484431, 0.164866, 0.264692, 0.432772, 0.714222, 1.18331, 1.96512", \
+            "0.0737029, 0.18764, 0.272782, 0.432785, 0.714222, 1.18331, 1.96512", \
+            "0.112855, 0.264754, 0.329049, 0.460458, 0.717311, 1.18331, 1.96512", \
+            "0.174535, 0.406426, 0.487004, 0.592102, 0.795354, 1.20278, 1.96512", \
+            "0.276341, 0.627891, 0.751752, 0.901651, 1.09077, 1.40121, 2.04181" \
           );
         }
         cell_fall (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0244634, 0.108408, 0.165678, 0.260287, 0.41863, 0.682491, 1.12223", \
-            "0.0514243, 0.144149, 0.20155, 0.296319, 0.454775, 0.718701, 1.15849", \
-            "0.0684395, 0.180327, 0.237737, 0.332529, 0.491033, 0.754994, 1.19481", \
-            "0.0913726, 0.251865, 0.310932, 0.405562, 0.564037, 0.828035, 1.26787", \
-            "0.121236, 0.362993, 0.448162, 0.552767, 0.710799, 0.974546, 1.41427", \
-            "0.158573, 0.519222, 0.649815, 0.808717, 1.004, 1.26848, 1.70747", \
-            "0.203469, 0.729233, 0.928949, 1.17368, 1.4736, 1.83828, 2.29665" \
+            "0.0244743, 0.108461, 0.165734, 0.260344, 0.418688, 0.682549, 1.12229", \
+            "0.0522243, 0.144363, 0.201853, 0.29663, 0.455092, 0.719031, 1.15882", \
+            "0.0689466, 0.180454, 0.237952, 0.332783, 0.491304, 0.75529, 1.19511", \
+            "0.0918253, 0.252076, 0.310977, 0.405681, 0.564176, 0.828177, 1.26802", \
+            "0.121512, 0.363185, 0.448323, 0.552792, 0.710839, 0.974603, 1.41434", \
+            "0.158623, 0.51929, 0.649925, 0.808809, 1.00406, 1.2685, 1.7075", \
+            "0.203518, 0.729312, 0.92902, 1.17374, 1.47365, 1.8383, 2.29666" \
           );
         }
         fall_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0129296, 0.123067, 0.199867, 0.326882, 0.539553, 0.894004, 1.48477", \
-            "0.0314924, 0.123492, 0.200064, 0.326949, 0.539594, 0.894059, 1.48481", \
-            "0.045036, 0.127863, 0.20029, 0.327072, 0.539698, 0.894082, 1.48482", \
-            "0.0688033, 0.154006, 0.213161, 0.328381, 0.539694, 0.894099, 1.48483", \
-            "0.10667, 0.230994, 0.276024, 0.365192, 0.548444, 0.894085, 1.48481", \
-            "0.168091, 0.363527, 0.428243, 0.508977, 0.642723, 0.929549, 1.48542", \
-            "0.270136, 0.576268, 0.677988, 0.799258, 0.949321, 1.15766, 1.59953" \
+            "0.0127985, 0.123061, 0.199861, 0.326876, 0.539551, 0.89401, 1.48477", \
+            "0.0277781, 0.123074, 0.19987, 0.326879, 0.539549, 0.894009, 1.48477", \
+            "0.0424808, 0.126696, 0.199869, 0.326878, 0.539549, 0.894008, 1.48477", \
+            "0.0667787, 0.153053, 0.212429, 0.328189, 0.53955, 0.894009, 1.48477", \
+            "0.10556, 0.230278, 0.275495, 0.364725, 0.548336, 0.894009, 1.48477", \
+            "0.16747, 0.3631, 0.427886, 0.508697, 0.642543, 0.929365, 1.4853", \
+            "0.26969, 0.576023, 0.677761, 0.799046, 0.949149, 1.15751, 1.59946" \
           );
         }
       }
@@ -320,26 +320,26 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00257988, 0.00320815, 0.0032496, 0.00327355, 0.00328622, 0.00330024, 0.00330697", \
-            "0.00234681, 0.00287579, 0.00300262, 0.00309718, 0.00316422, 0.00320868, 0.00323653", \
-            "0.00244401, 0.00272364, 0.00286927, 0.00299611, 0.00309379, 0.00316318, 0.00320911", \
-            "0.00267321, 0.00264323, 0.00275704, 0.00288543, 0.00300705, 0.00310546, 0.00317642", \
-            "0.00346278, 0.00284244, 0.00281336, 0.00285402, 0.00293762, 0.00303496, 0.00312231", \
-            "0.00530811, 0.00369047, 0.00342809, 0.00322934, 0.0031248, 0.00310267, 0.00313234", \
-            "0.00941308, 0.00614047, 0.00542751, 0.00477384, 0.00421821, 0.00380577, 0.00354578" \
+            "0.00258431, 0.00321315, 0.00325363, 0.00327912, 0.00329447, 0.00330602, 0.00331283", \
+            "0.00230561, 0.00291283, 0.0030404, 0.00313639, 0.00320355, 0.00324796, 0.00327649", \
+            "0.00237561, 0.00276114, 0.0029059, 0.00303274, 0.00313083, 0.00320055, 0.00324677", \
+            "0.00266908, 0.00266836, 0.00277668, 0.00290413, 0.00302612, 0.00312456, 0.00319608", \
+            "0.00345258, 0.00284008, 0.00282245, 0.00286266, 0.00294689, 0.00304497, 0.00313216", \
+            "0.00530425, 0.00368845, 0.00342475, 0.00323271, 0.00312897, 0.0031068, 0.00313704", \
+            "0.00941203, 0.00613954, 0.00542663, 0.00477259, 0.00421811, 0.00380747, 0.00354834" \
           );
         }
         fall_power (energy_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00247731, 0.00308124, 0.00311462, 0.00313608, 0.00315024, 0.00316046, 0.00316902", \
-            "0.00223401, 0.00276639, 0.00288421, 0.0029682, 0.00302564, 0.00306357, 0.00308964", \
-            "0.00221417, 0.00262137, 0.00277108, 0.00288979, 0.00297646, 0.00303604, 0.00307698", \
-            "0.00243951, 0.00251546, 0.00266257, 0.00279892, 0.00291371, 0.00300086, 0.00306251", \
-            "0.00329868, 0.0027275, 0.00269998, 0.00277205, 0.00286578, 0.00295705, 0.00303257", \
-            "0.00519945, 0.00360067, 0.00334466, 0.00315661, 0.00307209, 0.00305861, 0.00308059", \
-            "0.00938112, 0.00622298, 0.00548302, 0.00480538, 0.00424109, 0.00382601, 0.00356204" \
+            "0.00248335, 0.00308954, 0.00312316, 0.00314433, 0.00315894, 0.00316885, 0.00317749", \
+            "0.00210536, 0.00282219, 0.0029406, 0.00302503, 0.00308319, 0.00312177, 0.00314791", \
+            "0.00216088, 0.0026697, 0.00281802, 0.00293679, 0.00302425, 0.00308444, 0.00312543", \
+            "0.00246244, 0.00255514, 0.00268808, 0.00282309, 0.00293862, 0.00302528, 0.00308696", \
+            "0.00328169, 0.00270772, 0.00271828, 0.00278393, 0.00287782, 0.00296969, 0.00304525", \
+            "0.00519556, 0.00359929, 0.00333935, 0.0031632, 0.00307828, 0.00306431, 0.00308687", \
+            "0.00937959, 0.00622229, 0.0054823, 0.00480462, 0.00423986, 0.00382858, 0.00356513" \
           );
         }
       }
@@ -380,11 +380,11 @@ library (swpecl_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0155899;
-      rise_capacitance : 0.0155957;
-      fall_capacitance : 0.0155841;
-      rise_capacitance_range (0.0155591, 0.0157368);
-      fall_capacitance_range (0.0154656, 0.01565);
+      capacitance : 0.0130772;
+      rise_capacitance : 0.0132006;
+      fall_capacitance : 0.0129538;
+      rise_capacitance_range (0.011494, 0.0155949);
+      fall_capacitance_range (0.011345, 0.0155929);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -403,52 +403,52 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0270286, 0.131289, 0.202415, 0.319892, 0.516488, 0.844084, 1.39004", \
-            "0.0551549, 0.165918, 0.237292, 0.35498, 0.551722, 0.87942, 1.42544", \
-            "0.0713256, 0.201153, 0.272467, 0.390238, 0.587082, 0.914836, 1.46093", \
-            "0.0932067, 0.272194, 0.343617, 0.461371, 0.658269, 0.986108, 1.53227", \
-            "0.119915, 0.387547, 0.482798, 0.604442, 0.801221, 1.12902, 1.67518", \
-            "0.150857, 0.545573, 0.690951, 0.86835, 1.0877, 1.41532, 1.96119", \
-            "0.183678, 0.750338, 0.970789, 1.24252, 1.57686, 1.98476, 2.53462" \
+            "0.0270405, 0.131341, 0.202471, 0.319948, 0.516546, 0.844143, 1.3901", \
+            "0.0553285, 0.166138, 0.237548, 0.355258, 0.55203, 0.879745, 1.42577", \
+            "0.0718467, 0.201228, 0.272668, 0.390464, 0.587333, 0.915128, 1.46121", \
+            "0.0934879, 0.272283, 0.343696, 0.461461, 0.658377, 0.98625, 1.53241", \
+            "0.120117, 0.387689, 0.482885, 0.604476, 0.801262, 1.12908, 1.67524", \
+            "0.151019, 0.545675, 0.691028, 0.868409, 1.08769, 1.41532, 1.96122", \
+            "0.183729, 0.750404, 0.970847, 1.24255, 1.57689, 1.98478, 2.53462" \
           );
         }
         rise_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0171752, 0.163, 0.264628, 0.432715, 0.714164, 1.18324, 1.96505", \
-            "0.0351112, 0.163326, 0.264834, 0.43281, 0.714194, 1.18328, 1.96508", \
-            "0.051342, 0.165373, 0.264955, 0.432754, 0.714239, 1.18332, 1.96507", \
-            "0.0757932, 0.187954, 0.273344, 0.432869, 0.71421, 1.18331, 1.96507", \
-            "0.113559, 0.265454, 0.329604, 0.460781, 0.717454, 1.1833, 1.96509", \
-            "0.175139, 0.406728, 0.487283, 0.592412, 0.795474, 1.20285, 1.9651", \
-            "0.276429, 0.628046, 0.751878, 0.901838, 1.09089, 1.40124, 2.04184" \
+            "0.0170627, 0.162985, 0.264621, 0.43271, 0.714162, 1.18325, 1.96506", \
+            "0.0327027, 0.162998, 0.264627, 0.432711, 0.714159, 1.18325, 1.96505", \
+            "0.04838, 0.164809, 0.264629, 0.43271, 0.714159, 1.18325, 1.96505", \
+            "0.073602, 0.187596, 0.272727, 0.432724, 0.714159, 1.18325, 1.96505", \
+            "0.112699, 0.264719, 0.32901, 0.460409, 0.717251, 1.18325, 1.96505", \
+            "0.174304, 0.406372, 0.486965, 0.592067, 0.795307, 1.20272, 1.96505", \
+            "0.276016, 0.627804, 0.751689, 0.901606, 1.09074, 1.40117, 2.04175" \
           );
         }
         cell_fall (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0244145, 0.108361, 0.165631, 0.26024, 0.418583, 0.682444, 1.12219", \
-            "0.0513335, 0.144103, 0.201503, 0.296273, 0.454729, 0.718654, 1.15844", \
-            "0.0683273, 0.180282, 0.23769, 0.332483, 0.490987, 0.754948, 1.19477", \
-            "0.0911868, 0.251813, 0.310887, 0.405517, 0.563991, 0.827989, 1.26783", \
-            "0.120993, 0.362922, 0.448106, 0.552722, 0.710754, 0.974501, 1.41422", \
-            "0.158235, 0.519118, 0.649734, 0.808655, 1.00395, 1.26844, 1.70742", \
-            "0.202998, 0.729077, 0.928831, 1.17359, 1.47353, 1.83823, 2.29661" \
+            "0.0244259, 0.108414, 0.165688, 0.260297, 0.418641, 0.682502, 1.12224", \
+            "0.0521371, 0.144318, 0.201807, 0.296583, 0.455045, 0.718984, 1.15878", \
+            "0.0688252, 0.180409, 0.237907, 0.332737, 0.491257, 0.755243, 1.19507", \
+            "0.0916494, 0.252026, 0.310933, 0.405636, 0.56413, 0.82813, 1.26798", \
+            "0.121263, 0.363113, 0.448267, 0.552748, 0.710793, 0.974556, 1.41429", \
+            "0.158273, 0.519184, 0.649845, 0.808748, 1.00402, 1.26846, 1.70745", \
+            "0.20304, 0.729156, 0.928901, 1.17365, 1.47358, 1.83825, 2.29662" \
           );
         }
         fall_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0128864, 0.12302, 0.19982, 0.326835, 0.539506, 0.893957, 1.48472", \
-            "0.0314848, 0.123446, 0.200019, 0.326903, 0.539548, 0.894011, 1.48476", \
-            "0.0449679, 0.127827, 0.200244, 0.327026, 0.539651, 0.894034, 1.48477", \
-            "0.0687258, 0.153983, 0.213126, 0.32834, 0.539647, 0.894052, 1.48478", \
-            "0.106532, 0.230967, 0.275998, 0.365157, 0.548403, 0.894038, 1.48477", \
-            "0.167877, 0.363486, 0.428212, 0.508957, 0.642695, 0.929509, 1.48538", \
-            "0.269832, 0.576197, 0.677939, 0.799223, 0.949297, 1.15764, 1.59949" \
+            "0.0127492, 0.123014, 0.199814, 0.326828, 0.539504, 0.893962, 1.48473", \
+            "0.0277439, 0.123027, 0.199822, 0.326831, 0.539501, 0.893961, 1.48473", \
+            "0.0424278, 0.126655, 0.199821, 0.32683, 0.539501, 0.893961, 1.48473", \
+            "0.0666947, 0.153025, 0.212392, 0.328145, 0.539502, 0.893961, 1.48472", \
+            "0.105425, 0.230252, 0.275472, 0.364692, 0.548293, 0.893961, 1.48473", \
+            "0.167261, 0.363058, 0.427856, 0.508675, 0.642512, 0.929326, 1.48525", \
+            "0.269382, 0.575952, 0.677713, 0.799011, 0.949124, 1.15748, 1.59943" \
           );
         }
       }
@@ -458,26 +458,26 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00512311, 0.0063803, 0.0064635, 0.00651114, 0.00653702, 0.00656449, 0.00657793", \
-            "0.00466111, 0.00571673, 0.0059698, 0.00615859, 0.00629258, 0.00638144, 0.00643711", \
-            "0.00485383, 0.0054131, 0.00570345, 0.00595663, 0.00615226, 0.00629053, 0.00638056", \
-            "0.00531394, 0.00525267, 0.00547985, 0.00573573, 0.00597911, 0.00617523, 0.00631919", \
-            "0.00689565, 0.00565177, 0.0055935, 0.00567396, 0.00584036, 0.006035, 0.0062088", \
-            "0.0105892, 0.00734852, 0.00682364, 0.00642612, 0.00621573, 0.00617075, 0.00622714", \
-            "0.0188027, 0.0122495, 0.0108228, 0.00951449, 0.00840407, 0.00757833, 0.00705977" \
+            "0.00513192, 0.0063906, 0.00647132, 0.00652283, 0.0065533, 0.00657603, 0.00659074", \
+            "0.00457764, 0.00579047, 0.00604559, 0.00623695, 0.00637126, 0.00646001, 0.0065192", \
+            "0.00471862, 0.00548797, 0.00577683, 0.00603035, 0.00622641, 0.00636581, 0.00645648", \
+            "0.00530677, 0.00530302, 0.00551934, 0.00577394, 0.00601777, 0.00621448, 0.00635633", \
+            "0.0068755, 0.00564695, 0.00561159, 0.00569193, 0.00585967, 0.00605504, 0.00622762", \
+            "0.0105815, 0.00734435, 0.00681695, 0.0064325, 0.00622362, 0.0061801, 0.0062376", \
+            "0.0188005, 0.0122479, 0.0108213, 0.00951202, 0.00840335, 0.0075813, 0.00705951" \
           );
         }
         fall_power (energy_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00493626, 0.00614582, 0.00621223, 0.00625481, 0.00628307, 0.00630353, 0.00632281", \
-            "0.00445574, 0.00551651, 0.00575194, 0.00591973, 0.006034, 0.00610982, 0.00616302", \
-            "0.0044114, 0.00522716, 0.00552598, 0.00576359, 0.00593682, 0.00605591, 0.00613449", \
-            "0.00486475, 0.00501581, 0.00530992, 0.00558155, 0.0058115, 0.00598459, 0.00610562", \
-            "0.00658588, 0.00544088, 0.00538535, 0.0055287, 0.00571536, 0.00589824, 0.00604697", \
-            "0.01039, 0.00718798, 0.00667547, 0.00629931, 0.00612998, 0.00610112, 0.00614756", \
-            "0.0187568, 0.0124337, 0.0109531, 0.00959728, 0.00846788, 0.00763687, 0.00711189" \
+            "0.00494847, 0.00616209, 0.00622954, 0.0062724, 0.00630052, 0.00632033, 0.00633651", \
+            "0.00419568, 0.00562805, 0.00586474, 0.00603386, 0.00614965, 0.00622623, 0.00627632", \
+            "0.00430814, 0.00532395, 0.00562017, 0.00585813, 0.00603246, 0.00615221, 0.00623574", \
+            "0.00491249, 0.0050952, 0.00536087, 0.00563036, 0.00586079, 0.00603451, 0.00615885", \
+            "0.00655277, 0.0054017, 0.00542222, 0.00555353, 0.00574002, 0.00592358, 0.00607345", \
+            "0.0103828, 0.00718512, 0.00666475, 0.00631207, 0.00614193, 0.00611362, 0.00615796", \
+            "0.0187537, 0.0124321, 0.0109519, 0.00959522, 0.0084654, 0.00764254, 0.00711703" \
           );
         }
       }
@@ -518,11 +518,11 @@ library (swpecl_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00459041;
-      rise_capacitance : 0.00459152;
-      fall_capacitance : 0.0045893;
-      rise_capacitance_range (0.0045751, 0.00460156);
-      fall_capacitance_range (0.00454988, 0.00460744);
+      capacitance : 0.00430802;
+      rise_capacitance : 0.00433503;
+      fall_capacitance : 0.00428102;
+      rise_capacitance_range (0.00353346, 0.00459372);
+      fall_capacitance_range (0.0034883, 0.00459326);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -541,52 +541,52 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0864129, 0.195675, 0.26705, 0.384669, 0.581346, 0.908988, 1.45497", \
-            "0.122301, 0.230847, 0.302323, 0.420025, 0.61675, 0.944426, 1.49042", \
-            "0.156439, 0.265354, 0.336776, 0.45454, 0.651369, 0.979097, 1.52513", \
-            "0.211153, 0.323232, 0.394627, 0.51232, 0.709116, 1.03688, 1.58292", \
-            "0.287673, 0.40797, 0.479118, 0.596587, 0.792988, 1.12052, 1.66647", \
-            "0.389202, 0.527092, 0.597798, 0.714747, 0.910957, 1.23801, 1.78338", \
-            "0.520101, 0.6906, 0.763089, 0.879232, 1.07447, 1.40087, 1.94589" \
+            "0.0864434, 0.19572, 0.267097, 0.384716, 0.581396, 0.909039, 1.45502", \
+            "0.121758, 0.230736, 0.302239, 0.419966, 0.616719, 0.944406, 1.49041", \
+            "0.156451, 0.265288, 0.336852, 0.454665, 0.651495, 0.979239, 1.52528", \
+            "0.211348, 0.322964, 0.394342, 0.512093, 0.708931, 1.0367, 1.58277", \
+            "0.287997, 0.407647, 0.478905, 0.596393, 0.792828, 1.12039, 1.66635", \
+            "0.389438, 0.526839, 0.597655, 0.71461, 0.910832, 1.23791, 1.7833", \
+            "0.520094, 0.690532, 0.76295, 0.87913, 1.07437, 1.4008, 1.94582" \
           );
         }
         rise_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0266964, 0.168072, 0.269519, 0.43754, 0.718953, 1.18801, 1.96981", \
-            "0.0281273, 0.168287, 0.269685, 0.437571, 0.718983, 1.18803, 1.96984", \
-            "0.0316012, 0.168508, 0.269767, 0.43771, 0.719028, 1.18806, 1.96985", \
-            "0.0406215, 0.169433, 0.269862, 0.437691, 0.719063, 1.18807, 1.96985", \
-            "0.0537345, 0.174015, 0.272292, 0.438695, 0.719419, 1.18809, 1.96983", \
-            "0.0770965, 0.185155, 0.278452, 0.442356, 0.721707, 1.18942, 1.97022", \
-            "0.110098, 0.21348, 0.295919, 0.451388, 0.726841, 1.19318, 1.97258" \
+            "0.0266206, 0.168064, 0.269514, 0.437536, 0.718952, 1.18802, 1.96981", \
+            "0.0267946, 0.168072, 0.269519, 0.437538, 0.718953, 1.18802, 1.96981", \
+            "0.0284204, 0.168096, 0.269521, 0.437539, 0.718954, 1.18802, 1.96981", \
+            "0.0367804, 0.168918, 0.269686, 0.437542, 0.718954, 1.18802, 1.96981", \
+            "0.0516681, 0.173186, 0.27198, 0.438666, 0.719339, 1.18802, 1.96981", \
+            "0.0749632, 0.184227, 0.278021, 0.442165, 0.721616, 1.18935, 1.97019", \
+            "0.109373, 0.212736, 0.295484, 0.451111, 0.726752, 1.19311, 1.97256" \
           );
         }
         cell_fall (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0988889, 0.194998, 0.252962, 0.347967, 0.50655, 0.770556, 1.21039", \
-            "0.133161, 0.229115, 0.287125, 0.38216, 0.540764, 0.804797, 1.24463", \
-            "0.167335, 0.263584, 0.321623, 0.416689, 0.575344, 0.839414, 1.27927", \
-            "0.223502, 0.323554, 0.381583, 0.47666, 0.635308, 0.899366, 1.33923", \
-            "0.300513, 0.409865, 0.468464, 0.563729, 0.721905, 0.985651, 1.42534", \
-            "0.399697, 0.526139, 0.585631, 0.680659, 0.83906, 1.10297, 1.5418", \
-            "0.522395, 0.677894, 0.741154, 0.837004, 0.994694, 1.2577, 1.69676" \
+            "0.0989333, 0.195046, 0.253013, 0.348016, 0.506599, 0.770606, 1.21043", \
+            "0.133181, 0.229169, 0.287209, 0.382269, 0.540891, 0.804921, 1.24476", \
+            "0.167496, 0.263554, 0.321671, 0.416803, 0.57548, 0.839548, 1.27941", \
+            "0.223646, 0.323348, 0.3814, 0.47649, 0.635164, 0.899242, 1.33912", \
+            "0.30065, 0.409642, 0.468263, 0.563599, 0.721783, 0.985541, 1.42524", \
+            "0.399741, 0.52602, 0.585468, 0.680538, 0.838966, 1.10289, 1.54172", \
+            "0.522411, 0.677889, 0.741064, 0.836905, 0.994607, 1.25764, 1.6967" \
           );
         }
         fall_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0284133, 0.133796, 0.209482, 0.335951, 0.548448, 0.902841, 1.49357", \
-            "0.030476, 0.134065, 0.209686, 0.336087, 0.548537, 0.902876, 1.49359", \
-            "0.0329336, 0.134097, 0.209594, 0.336099, 0.548525, 0.90292, 1.49362", \
-            "0.0414446, 0.136278, 0.210439, 0.336242, 0.5486, 0.902914, 1.49361", \
-            "0.0546041, 0.143929, 0.215331, 0.338715, 0.549585, 0.902972, 1.49363", \
-            "0.0758268, 0.159112, 0.225332, 0.345243, 0.553963, 0.905827, 1.49485", \
-            "0.110226, 0.190264, 0.248344, 0.359324, 0.561838, 0.911474, 1.49918" \
+            "0.0283622, 0.133782, 0.209474, 0.335945, 0.548445, 0.902842, 1.49357", \
+            "0.0284935, 0.133808, 0.209483, 0.335949, 0.548448, 0.902844, 1.49357", \
+            "0.0293222, 0.133888, 0.209506, 0.335953, 0.548448, 0.902844, 1.49357", \
+            "0.0373146, 0.135559, 0.210053, 0.336042, 0.548453, 0.902844, 1.49357", \
+            "0.05193, 0.142989, 0.215015, 0.338581, 0.549471, 0.902884, 1.49357", \
+            "0.0751639, 0.157978, 0.224885, 0.344961, 0.553844, 0.90574, 1.4948", \
+            "0.109649, 0.189377, 0.247727, 0.358955, 0.561673, 0.91138, 1.49912" \
           );
         }
       }
@@ -596,26 +596,26 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00888936, 0.00965892, 0.00971983, 0.00975462, 0.00977517, 0.00978703, 0.00979633", \
-            "0.00863983, 0.00929067, 0.00938908, 0.00945533, 0.00949664, 0.00952147, 0.00953731", \
-            "0.00829345, 0.00903961, 0.00916244, 0.00925679, 0.00932134, 0.00936294, 0.00938982", \
-            "0.00860161, 0.00904989, 0.00918603, 0.00930262, 0.00939258, 0.00945613, 0.00949855", \
-            "0.00888315, 0.0091934, 0.00931541, 0.00944394, 0.00955541, 0.00964239, 0.0097056", \
-            "0.00979122, 0.00985276, 0.00995891, 0.0100782, 0.0101965, 0.0103019, 0.010386", \
-            "0.0120597, 0.0116433, 0.011699, 0.0117866, 0.0118943, 0.0120041, 0.0121026" \
+            "0.00889129, 0.0096625, 0.0097235, 0.00975841, 0.00977836, 0.00979072, 0.00979998", \
+            "0.00860361, 0.00929615, 0.0093955, 0.00946243, 0.00950322, 0.00952832, 0.00954428", \
+            "0.00849356, 0.00912297, 0.00924457, 0.00933725, 0.00940132, 0.00944263, 0.00946874", \
+            "0.00851932, 0.0090351, 0.00916879, 0.00928444, 0.00937502, 0.00943824, 0.00948049", \
+            "0.00884292, 0.00918051, 0.00931031, 0.00943768, 0.00954931, 0.00963643, 0.00969969", \
+            "0.00979116, 0.00984856, 0.0099543, 0.0100737, 0.0101946, 0.0103007, 0.0103849", \
+            "0.0120605, 0.0116403, 0.0116967, 0.0117847, 0.011892, 0.0120025, 0.0121017" \
           );
         }
         fall_power (energy_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00867282, 0.00948238, 0.00954763, 0.0095862, 0.00960864, 0.00962812, 0.00964111", \
-            "0.00839156, 0.00920673, 0.00929911, 0.00935983, 0.00939881, 0.00942421, 0.00944244", \
-            "0.00814224, 0.00900401, 0.00912496, 0.00921208, 0.00926995, 0.00930941, 0.00933578", \
-            "0.00836198, 0.00891887, 0.00905827, 0.00916892, 0.00925019, 0.0093062, 0.00934416", \
-            "0.00866652, 0.00909304, 0.00921159, 0.00934986, 0.00945663, 0.00953534, 0.00959064", \
-            "0.00964472, 0.00968301, 0.00980937, 0.00994833, 0.010065, 0.0101658, 0.0102407", \
-            "0.0118766, 0.0113754, 0.0114496, 0.0115567, 0.0116766, 0.011789, 0.011881" \
+            "0.00867387, 0.00948467, 0.00954882, 0.00958886, 0.00961287, 0.00963036, 0.00964279", \
+            "0.0084095, 0.00917029, 0.00926134, 0.00932124, 0.00935998, 0.00938495, 0.00940258", \
+            "0.0083111, 0.00902505, 0.0091427, 0.00922707, 0.00928452, 0.00932215, 0.0093478", \
+            "0.00834822, 0.0089453, 0.00908517, 0.00919685, 0.00927908, 0.00933536, 0.00937361", \
+            "0.00868045, 0.00906888, 0.00921502, 0.00934775, 0.00945483, 0.00953377, 0.00958906", \
+            "0.00963209, 0.00967859, 0.00980556, 0.0099401, 0.0100643, 0.0101648, 0.0102397", \
+            "0.0118801, 0.0113725, 0.0114471, 0.0115548, 0.011675, 0.0117873, 0.0118802" \
           );
         }
       }
@@ -656,11 +656,11 @@ library (swpecl_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.008309;
-      rise_capacitance : 0.00831073;
-      fall_capacitance : 0.00830727;
-      rise_capacitance_range (0.00828394, 0.00832587);
-      fall_capacitance_range (0.00823269, 0.00834046);
+      capacitance : 0.00777647;
+      rise_capacitance : 0.00782907;
+      fall_capacitance : 0.00772387;
+      rise_capacitance_range (0.00620231, 0.00831665);
+      fall_capacitance_range (0.00611019, 0.00831568);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -679,52 +679,52 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0819004, 0.190601, 0.261946, 0.379543, 0.576207, 0.903838, 1.44981", \
-            "0.117497, 0.225712, 0.2971, 0.414817, 0.611546, 0.939207, 1.4852", \
-            "0.151474, 0.259733, 0.331196, 0.448965, 0.64576, 0.973462, 1.5195", \
-            "0.204029, 0.315269, 0.386456, 0.504118, 0.700928, 1.02867, 1.57472", \
-            "0.277375, 0.395807, 0.467025, 0.584399, 0.780759, 1.10826, 1.65418", \
-            "0.37409, 0.509358, 0.579868, 0.696671, 0.892808, 1.21982, 1.76512", \
-            "0.498944, 0.665579, 0.737368, 0.85329, 1.04839, 1.3747, 1.9196" \
+            "0.0819336, 0.190648, 0.261994, 0.379591, 0.576255, 0.903888, 1.44986", \
+            "0.117192, 0.225602, 0.29709, 0.414805, 0.611548, 0.939229, 1.48523", \
+            "0.151302, 0.259565, 0.331112, 0.44891, 0.645731, 0.973467, 1.5195", \
+            "0.203993, 0.314894, 0.386214, 0.503926, 0.700738, 1.02849, 1.57455", \
+            "0.277367, 0.395586, 0.466771, 0.584241, 0.780605, 1.10812, 1.65405", \
+            "0.374224, 0.509103, 0.579693, 0.696542, 0.892682, 1.21971, 1.76503", \
+            "0.498973, 0.665491, 0.737227, 0.853155, 1.04828, 1.37461, 1.91953" \
           );
         }
         rise_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0259189, 0.16794, 0.269429, 0.437459, 0.718876, 1.18794, 1.96973", \
-            "0.0279426, 0.168241, 0.269617, 0.437568, 0.718935, 1.18798, 1.96974", \
-            "0.0325216, 0.16806, 0.269753, 0.437537, 0.71894, 1.18801, 1.96974", \
-            "0.0413487, 0.169306, 0.269917, 0.437634, 0.71895, 1.18798, 1.96977", \
-            "0.054903, 0.173541, 0.272245, 0.43889, 0.71941, 1.18798, 1.96977", \
-            "0.0769437, 0.184699, 0.278129, 0.442435, 0.721776, 1.18944, 1.97018", \
-            "0.110992, 0.212405, 0.295223, 0.45133, 0.727071, 1.19335, 1.97265" \
+            "0.0258298, 0.167929, 0.269425, 0.437456, 0.718874, 1.18794, 1.96974", \
+            "0.0260389, 0.167939, 0.269428, 0.43746, 0.718876, 1.18794, 1.96974", \
+            "0.0281163, 0.16796, 0.269432, 0.437459, 0.718876, 1.18794, 1.96974", \
+            "0.0365695, 0.16886, 0.26967, 0.437462, 0.718875, 1.18794, 1.96974", \
+            "0.0515881, 0.173012, 0.272, 0.438701, 0.719333, 1.18794, 1.96974", \
+            "0.0751625, 0.183671, 0.277838, 0.442231, 0.72171, 1.18937, 1.97017", \
+            "0.110147, 0.211572, 0.294796, 0.451049, 0.726993, 1.19328, 1.97262" \
           );
         }
         cell_fall (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0935498, 0.18826, 0.246131, 0.341094, 0.499652, 0.763642, 1.20346", \
-            "0.127987, 0.222402, 0.280297, 0.375316, 0.533912, 0.797914, 1.23775", \
-            "0.161862, 0.256486, 0.314456, 0.409555, 0.56819, 0.832223, 1.27208", \
-            "0.215815, 0.314393, 0.372253, 0.467209, 0.625815, 0.889864, 1.32972", \
-            "0.288851, 0.396303, 0.454675, 0.549953, 0.708054, 0.971729, 1.41137", \
-            "0.383281, 0.506726, 0.565697, 0.66048, 0.818767, 1.08266, 1.5214", \
-            "0.500093, 0.651122, 0.713387, 0.808653, 0.966124, 1.22902, 1.66797" \
+            "0.0935928, 0.188308, 0.246182, 0.341143, 0.499701, 0.763692, 1.20351", \
+            "0.127816, 0.222419, 0.280375, 0.375398, 0.533999, 0.798016, 1.23785", \
+            "0.16177, 0.256484, 0.314518, 0.409612, 0.568268, 0.832323, 1.27218", \
+            "0.215619, 0.314108, 0.372024, 0.467041, 0.625671, 0.889723, 1.32959", \
+            "0.28913, 0.396101, 0.454506, 0.549813, 0.707918, 0.971603, 1.41125", \
+            "0.383419, 0.506595, 0.565527, 0.660355, 0.818668, 1.08257, 1.52131", \
+            "0.500076, 0.651145, 0.713297, 0.80854, 0.966035, 1.22894, 1.66791" \
           );
         }
         fall_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0274686, 0.133286, 0.209213, 0.335824, 0.548368, 0.902768, 1.4935", \
-            "0.030427, 0.133578, 0.209286, 0.335895, 0.548423, 0.902825, 1.49353", \
-            "0.0305857, 0.133878, 0.209551, 0.335985, 0.548517, 0.902852, 1.49355", \
-            "0.0383643, 0.13576, 0.210014, 0.3361, 0.548432, 0.902841, 1.49355", \
-            "0.0534082, 0.143398, 0.215211, 0.338828, 0.549597, 0.902892, 1.49353", \
-            "0.0762618, 0.158075, 0.224666, 0.345023, 0.554098, 0.905949, 1.4949", \
-            "0.110942, 0.188519, 0.24704, 0.358613, 0.561858, 0.91165, 1.49933" \
+            "0.0274139, 0.133274, 0.209206, 0.33582, 0.548365, 0.902768, 1.4935", \
+            "0.0275497, 0.133297, 0.209211, 0.335824, 0.548367, 0.902769, 1.4935", \
+            "0.0287704, 0.133382, 0.209236, 0.335827, 0.548367, 0.902769, 1.4935", \
+            "0.0370843, 0.135256, 0.209899, 0.335917, 0.548371, 0.90277, 1.4935", \
+            "0.0518738, 0.14244, 0.214834, 0.338593, 0.549533, 0.902832, 1.4935", \
+            "0.0754002, 0.156925, 0.224213, 0.344752, 0.553979, 0.905861, 1.49485", \
+            "0.110434, 0.187746, 0.246359, 0.358304, 0.561682, 0.911614, 1.4993" \
           );
         }
       }
@@ -734,26 +734,26 @@ library (swpecl_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0168175, 0.0183548, 0.0184628, 0.0185223, 0.0185553, 0.0185751, 0.0185911", \
-            "0.0162559, 0.0175518, 0.0177428, 0.0178707, 0.0179483, 0.0179955, 0.0180243", \
-            "0.0156188, 0.0170633, 0.017305, 0.0174888, 0.0176141, 0.0176947, 0.0177457", \
-            "0.0162952, 0.0171398, 0.0174099, 0.0176396, 0.0178159, 0.017939, 0.0180217", \
-            "0.0167912, 0.0174507, 0.0176923, 0.0179464, 0.0181663, 0.0183368, 0.0184589", \
-            "0.0186489, 0.0188101, 0.0190262, 0.0192661, 0.019501, 0.01971, 0.0198772", \
-            "0.0232781, 0.0224444, 0.0225647, 0.0227464, 0.0229644, 0.0231839, 0.0233796" \
+            "0.0168205, 0.0183616, 0.0184697, 0.0185292, 0.0185617, 0.0185819, 0.018594", \
+            "0.0162056, 0.0175957, 0.0177899, 0.0179182, 0.0179973, 0.018044, 0.0180724", \
+            "0.0159925, 0.017262, 0.0175018, 0.0176834, 0.0178075, 0.0178866, 0.0179368", \
+            "0.0160602, 0.0171076, 0.0173734, 0.0176018, 0.0177784, 0.0179017, 0.0179866", \
+            "0.016731, 0.0174276, 0.017688, 0.0179405, 0.0181612, 0.0183327, 0.0184546", \
+            "0.0186639, 0.0188021, 0.0190181, 0.0192588, 0.0194988, 0.0197083, 0.0198714", \
+            "0.0232675, 0.0224382, 0.0225603, 0.0227425, 0.0229604, 0.0231814, 0.023379" \
           );
         }
         fall_power (energy_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0165042, 0.0181141, 0.0182313, 0.0182988, 0.0183386, 0.0183732, 0.0183958", \
-            "0.0160214, 0.0175488, 0.0177283, 0.0178361, 0.0179218, 0.0179666, 0.0180018", \
-            "0.0153625, 0.0171046, 0.0173414, 0.0175106, 0.0176239, 0.0176999, 0.0177525", \
-            "0.0159148, 0.0170275, 0.0173046, 0.017522, 0.0176814, 0.0177904, 0.0178631", \
-            "0.0166369, 0.0173759, 0.0176092, 0.0178815, 0.0180921, 0.0182458, 0.0183546", \
-            "0.0185345, 0.018588, 0.0188456, 0.0191228, 0.0193552, 0.0195538, 0.0196988", \
-            "0.0230267, 0.0220289, 0.0221867, 0.0224073, 0.0226493, 0.0228732, 0.0230555" \
+            "0.016506, 0.0181184, 0.0182338, 0.0183041, 0.018347, 0.0183776, 0.0184013", \
+            "0.0159489, 0.0174711, 0.0176468, 0.0177616, 0.0178351, 0.0178827, 0.0179151", \
+            "0.0157546, 0.0171919, 0.0174222, 0.0175865, 0.0176976, 0.0177705, 0.0178189", \
+            "0.0158398, 0.0170518, 0.0173283, 0.0175479, 0.0177082, 0.017817, 0.0178931", \
+            "0.0165231, 0.0173247, 0.0176165, 0.0178787, 0.0180893, 0.0182432, 0.0183491", \
+            "0.0184611, 0.0185799, 0.0188382, 0.0191075, 0.0193535, 0.0195511, 0.0196977", \
+            "0.0230241, 0.0220219, 0.0221816, 0.0224034, 0.0226458, 0.0228701, 0.023055" \
           );
         }
       }

@@ -1,6 +1,6 @@
 /* swpecl Liberty: made by `make char` (python -m swpecl.char); do not edit */
 library (swpecl_typ_1p20V_25C) {
-  comment : "swpecl, ngspice 45 on the extracted netlists (build/pex), mos_tt, 25 C; input: linear ramp, 20-80 % = index_1; delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, less 1/2 C V^2; input capacitance: input charge of the edge / VDD";
+  comment : "swpecl, ngspice 45 on the extracted netlists (build/pex), mos_tt, 25 C; input: linear ramp, 20-80 % = index_1; delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, less 1/2 C V^2; input capacitance: input charge during the 0-100 % ramp / VDD";
   delay_model : "table_lookup";
   capacitive_load_unit (1, pf);
   current_unit : "1uA";
@@ -104,11 +104,11 @@ library (swpecl_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00475528;
-      rise_capacitance : 0.00475691;
-      fall_capacitance : 0.00475365;
-      rise_capacitance_range (0.00470993, 0.00481021);
-      fall_capacitance_range (0.00472072, 0.0047929);
+      capacitance : 0.00418852;
+      rise_capacitance : 0.00422493;
+      fall_capacitance : 0.00415211;
+      rise_capacitance_range (0.00368443, 0.00475663);
+      fall_capacitance_range (0.00364357, 0.00475612);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -127,52 +127,52 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0216066, 0.0882299, 0.133705, 0.208754, 0.334311, 0.543499, 0.892108", \
-            "0.0435894, 0.121326, 0.166953, 0.242176, 0.367847, 0.577131, 0.925791", \
-            "0.0552367, 0.155097, 0.200691, 0.275774, 0.401535, 0.610852, 0.959567", \
-            "0.0707929, 0.214083, 0.26829, 0.343717, 0.469424, 0.678751, 1.02748", \
-            "0.0896293, 0.29547, 0.375767, 0.475673, 0.605812, 0.81506, 1.16367", \
-            "0.111019, 0.400972, 0.519611, 0.668577, 0.855293, 1.08788, 1.43647", \
-            "0.132311, 0.532779, 0.703292, 0.922495, 1.20139, 1.54847, 1.97823" \
+            "0.0215888, 0.0882762, 0.133753, 0.208805, 0.334363, 0.543555, 0.892162", \
+            "0.0440848, 0.121517, 0.167157, 0.242387, 0.368101, 0.577408, 0.926095", \
+            "0.0559174, 0.155144, 0.200735, 0.275965, 0.401724, 0.611087, 0.959822", \
+            "0.0711952, 0.214171, 0.268385, 0.343778, 0.469487, 0.678847, 1.02761", \
+            "0.0899065, 0.295523, 0.375801, 0.475694, 0.605823, 0.815077, 1.16373", \
+            "0.111174, 0.401044, 0.519658, 0.668646, 0.855318, 1.08786, 1.43648", \
+            "0.132395, 0.532846, 0.703327, 0.922521, 1.20141, 1.5485, 1.97823" \
           );
         }
         rise_transition (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0133382, 0.107735, 0.17351, 0.282288, 0.464438, 0.768018, 1.274", \
-            "0.0346033, 0.108636, 0.173606, 0.282489, 0.464519, 0.768097, 1.27404", \
-            "0.0476566, 0.118843, 0.1765, 0.282454, 0.464604, 0.768108, 1.27407", \
-            "0.0665361, 0.154315, 0.200579, 0.291619, 0.464861, 0.768123, 1.27407", \
-            "0.0978855, 0.227816, 0.27742, 0.349231, 0.493717, 0.771695, 1.27407", \
-            "0.150207, 0.341116, 0.414091, 0.505168, 0.625641, 0.85112, 1.29433", \
-            "0.238741, 0.511724, 0.621977, 0.758842, 0.929219, 1.14476, 1.4943" \
+            "0.0132889, 0.107719, 0.173498, 0.282284, 0.464437, 0.768025, 1.27401", \
+            "0.0306459, 0.10822, 0.173508, 0.282284, 0.464433, 0.768023, 1.274", \
+            "0.0439029, 0.117761, 0.175894, 0.282284, 0.464434, 0.768023, 1.274", \
+            "0.0645332, 0.153441, 0.199795, 0.291365, 0.464521, 0.768023, 1.274", \
+            "0.0969299, 0.227232, 0.27673, 0.348848, 0.493437, 0.771458, 1.274", \
+            "0.149367, 0.340567, 0.413681, 0.504786, 0.625509, 0.850972, 1.29422", \
+            "0.238232, 0.511507, 0.621677, 0.758582, 0.929045, 1.14464, 1.49418" \
           );
         }
         cell_fall (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0192787, 0.0695374, 0.103806, 0.160388, 0.255062, 0.41281, 0.6757", \
-            "0.0414018, 0.104443, 0.138851, 0.195538, 0.290278, 0.448071, 0.710993", \
-            "0.0531565, 0.139409, 0.174177, 0.230863, 0.325621, 0.483426, 0.746359", \
-            "0.0703119, 0.196334, 0.242762, 0.302151, 0.396814, 0.554567, 0.817479", \
-            "0.0923126, 0.276683, 0.346392, 0.432566, 0.539963, 0.697415, 0.960097", \
-            "0.119533, 0.385009, 0.489914, 0.620165, 0.781667, 0.980601, 1.24599", \
-            "0.151902, 0.526786, 0.68105, 0.876145, 1.12108, 1.42253, 1.79223" \
+            "0.0192911, 0.0695871, 0.103859, 0.16044, 0.255115, 0.412865, 0.675755", \
+            "0.041647, 0.104682, 0.139079, 0.195779, 0.290548, 0.448364, 0.711298", \
+            "0.0541116, 0.139791, 0.174355, 0.231041, 0.325824, 0.483663, 0.746618", \
+            "0.070891, 0.196474, 0.243001, 0.30222, 0.396885, 0.554669, 0.817604", \
+            "0.0925948, 0.276774, 0.346589, 0.432675, 0.540001, 0.697447, 0.960153", \
+            "0.119621, 0.385153, 0.49004, 0.620233, 0.781733, 0.980644, 1.24601", \
+            "0.152028, 0.526873, 0.68108, 0.876201, 1.12111, 1.42256, 1.79227" \
           );
         }
         fall_transition (delay_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00966009, 0.07578, 0.122075, 0.198641, 0.326859, 0.540547, 0.896714", \
-            "0.0278357, 0.0785838, 0.12248, 0.198918, 0.327011, 0.540649, 0.896745", \
-            "0.0423397, 0.0908935, 0.128284, 0.199515, 0.327121, 0.540667, 0.896757", \
-            "0.0590248, 0.127687, 0.155988, 0.214092, 0.32959, 0.540685, 0.896774", \
-            "0.0913568, 0.194372, 0.231488, 0.279249, 0.369009, 0.551902, 0.896802", \
-            "0.14357, 0.300687, 0.357084, 0.426142, 0.513866, 0.650537, 0.937305", \
-            "0.233093, 0.467184, 0.554897, 0.661521, 0.791733, 0.953151, 1.17196" \
+            "0.00941715, 0.0757542, 0.122056, 0.198632, 0.326852, 0.540552, 0.896718", \
+            "0.0254108, 0.0773141, 0.122068, 0.19864, 0.32685, 0.54055, 0.896717", \
+            "0.0378826, 0.0890638, 0.126974, 0.198812, 0.326849, 0.540551, 0.896717", \
+            "0.0580034, 0.126403, 0.155063, 0.213523, 0.329034, 0.54055, 0.896716", \
+            "0.0902634, 0.193569, 0.230833, 0.27879, 0.36857, 0.551608, 0.896717", \
+            "0.142998, 0.300202, 0.356701, 0.425831, 0.513496, 0.650292, 0.937179", \
+            "0.232586, 0.466932, 0.554679, 0.661275, 0.791558, 0.952966, 1.17181" \
           );
         }
       }
@@ -182,26 +182,26 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00190285, 0.00233323, 0.0023763, 0.00240111, 0.00241653, 0.00242926, 0.00243611", \
-            "0.00194866, 0.00205957, 0.00215299, 0.00223257, 0.00229454, 0.00233793, 0.00236653", \
-            "0.0019908, 0.00199895, 0.00207925, 0.00216334, 0.00223977, 0.00230007, 0.00234301", \
-            "0.00249056, 0.00211898, 0.00211388, 0.00215073, 0.00220828, 0.00227045, 0.00232342", \
-            "0.00359273, 0.00266758, 0.00250476, 0.00238048, 0.00232323, 0.00231568, 0.00233614", \
-            "0.00603885, 0.00418121, 0.00374327, 0.00333926, 0.00299245, 0.00274163, 0.00258798", \
-            "0.0112309, 0.00797802, 0.00705327, 0.00611399, 0.00520387, 0.0043917, 0.00373382" \
+            "0.00190814, 0.00233931, 0.00238061, 0.00240789, 0.00242463, 0.00243645, 0.00244341", \
+            "0.00184634, 0.00209495, 0.00218832, 0.00226934, 0.00233194, 0.00237598, 0.00240481", \
+            "0.00201819, 0.00203918, 0.00211256, 0.00219572, 0.00227257, 0.00233338, 0.00237674", \
+            "0.00248311, 0.00213946, 0.00213526, 0.00216786, 0.00222555, 0.00228788, 0.00234096", \
+            "0.00358722, 0.00266118, 0.00250079, 0.00238724, 0.00233017, 0.00232363, 0.00234508", \
+            "0.00603486, 0.00417929, 0.00374105, 0.00333545, 0.00299356, 0.00274491, 0.0025919", \
+            "0.0112301, 0.00797695, 0.00705209, 0.00611288, 0.00520303, 0.00439186, 0.00373541" \
           );
         }
         fall_power (energy_7x7_x1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00189728, 0.00231229, 0.00234433, 0.00236505, 0.00237842, 0.00238639, 0.00239198", \
-            "0.00189901, 0.00204107, 0.00213636, 0.00220781, 0.00225875, 0.00229257, 0.00231495", \
-            "0.00181151, 0.00193859, 0.00206596, 0.00215421, 0.00222305, 0.00227302, 0.00230595", \
-            "0.00237714, 0.00206263, 0.00206117, 0.00213749, 0.0022044, 0.00226169, 0.00230492", \
-            "0.00344143, 0.00253931, 0.0024237, 0.0023172, 0.00229915, 0.00230881, 0.00233044", \
-            "0.00587395, 0.00397911, 0.00355771, 0.00319017, 0.00289095, 0.00268848, 0.00256708", \
-            "0.0110552, 0.00770011, 0.00675476, 0.00582128, 0.00494933, 0.00420358, 0.00361699" \
+            "0.00190235, 0.00232213, 0.00235468, 0.00237542, 0.00238869, 0.00239696, 0.00240193", \
+            "0.00175132, 0.00210041, 0.00219213, 0.00226407, 0.00231616, 0.00235074, 0.0023726", \
+            "0.00189992, 0.0020249, 0.00211482, 0.00219987, 0.00226918, 0.00231934, 0.00235301", \
+            "0.00234367, 0.00207775, 0.00210649, 0.00216317, 0.00222835, 0.00228578, 0.00232911", \
+            "0.0034316, 0.00253447, 0.00240686, 0.00233311, 0.00231058, 0.00232099, 0.00234271", \
+            "0.00586745, 0.00397747, 0.003556, 0.00318581, 0.0028936, 0.0026942, 0.00257284", \
+            "0.0110552, 0.00769917, 0.00675388, 0.00582031, 0.00494841, 0.00420211, 0.00361916" \
           );
         }
       }
@@ -242,11 +242,11 @@ library (swpecl_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00860634;
-      rise_capacitance : 0.0086084;
-      fall_capacitance : 0.00860427;
-      rise_capacitance_range (0.00849175, 0.00867075);
-      fall_capacitance_range (0.00850275, 0.00869992);
+      capacitance : 0.00749057;
+      rise_capacitance : 0.00756316;
+      fall_capacitance : 0.00741798;
+      rise_capacitance_range (0.00649017, 0.0086085);
+      fall_capacitance_range (0.00640857, 0.00860775);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -265,52 +265,52 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0198544, 0.0866492, 0.132121, 0.207174, 0.33273, 0.541919, 0.890526", \
-            "0.0400978, 0.119756, 0.165397, 0.240598, 0.366263, 0.575548, 0.924215", \
-            "0.050321, 0.153524, 0.199096, 0.274199, 0.399952, 0.60928, 0.957984", \
-            "0.0635815, 0.211863, 0.266637, 0.342171, 0.467842, 0.67718, 1.0259", \
-            "0.0799832, 0.292217, 0.373313, 0.473832, 0.604229, 0.813491, 1.1621", \
-            "0.0980357, 0.396359, 0.516049, 0.665882, 0.853265, 1.08631, 1.43491", \
-            "0.114847, 0.52622, 0.698132, 0.918514, 1.19838, 1.54623, 1.97655" \
+            "0.019871, 0.0866912, 0.13217, 0.207223, 0.332781, 0.541973, 0.890581", \
+            "0.040336, 0.119937, 0.165577, 0.240811, 0.366522, 0.575829, 0.924515", \
+            "0.05073, 0.153568, 0.19916, 0.274392, 0.400146, 0.609507, 0.958242", \
+            "0.0640622, 0.212004, 0.266737, 0.342208, 0.467914, 0.677271, 1.02603", \
+            "0.0801766, 0.292334, 0.373387, 0.473873, 0.604256, 0.813507, 1.16216", \
+            "0.0980396, 0.396402, 0.51609, 0.665952, 0.853301, 1.0863, 1.43491", \
+            "0.114914, 0.526278, 0.698163, 0.91854, 1.19841, 1.54625, 1.97656" \
           );
         }
         rise_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0112594, 0.105523, 0.171301, 0.280079, 0.462232, 0.765818, 1.27179", \
-            "0.0318577, 0.106682, 0.171492, 0.280283, 0.462344, 0.765891, 1.27181", \
-            "0.0441551, 0.116974, 0.174371, 0.280171, 0.462405, 0.76592, 1.27187", \
-            "0.0622672, 0.152979, 0.198717, 0.28975, 0.462683, 0.765926, 1.27186", \
-            "0.0921289, 0.226121, 0.275786, 0.347783, 0.491785, 0.769563, 1.27185", \
-            "0.140744, 0.338214, 0.411901, 0.50359, 0.624295, 0.849327, 1.29227", \
-            "0.226702, 0.5075, 0.61869, 0.756433, 0.927428, 1.14337, 1.49265" \
+            "0.0111894, 0.105516, 0.17129, 0.280076, 0.462229, 0.765817, 1.2718", \
+            "0.0284327, 0.106111, 0.171297, 0.280082, 0.462226, 0.765815, 1.2718", \
+            "0.0407091, 0.115957, 0.173852, 0.280082, 0.462226, 0.765815, 1.2718", \
+            "0.0599055, 0.152086, 0.198113, 0.289403, 0.462336, 0.765815, 1.2718", \
+            "0.0903514, 0.225334, 0.27526, 0.347287, 0.491561, 0.769338, 1.2718", \
+            "0.14023, 0.337705, 0.411552, 0.503175, 0.62407, 0.849204, 1.29218", \
+            "0.226025, 0.507243, 0.618443, 0.756184, 0.927259, 1.14326, 1.49252" \
           );
         }
         cell_fall (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0179247, 0.0683323, 0.102602, 0.159182, 0.253856, 0.411605, 0.674494", \
-            "0.0376157, 0.103262, 0.137625, 0.194338, 0.289074, 0.446864, 0.709788", \
-            "0.0489, 0.138086, 0.172996, 0.229672, 0.324419, 0.482221, 0.745155", \
-            "0.0636635, 0.194428, 0.241357, 0.300965, 0.395617, 0.553366, 0.816277", \
-            "0.0830611, 0.273822, 0.344286, 0.430968, 0.538773, 0.696221, 0.958899", \
-            "0.106803, 0.380876, 0.486742, 0.617828, 0.779926, 0.979302, 1.2448", \
-            "0.134929, 0.520796, 0.676339, 0.872579, 1.11843, 1.42059, 1.79078" \
+            "0.0179459, 0.0683785, 0.102652, 0.159235, 0.25391, 0.41166, 0.674549", \
+            "0.0383585, 0.103473, 0.137874, 0.194576, 0.289344, 0.447159, 0.710093", \
+            "0.0494674, 0.138495, 0.173155, 0.229838, 0.324622, 0.48246, 0.745413", \
+            "0.0643438, 0.194587, 0.241578, 0.301023, 0.395685, 0.553467, 0.8164", \
+            "0.083447, 0.273958, 0.344478, 0.431098, 0.538809, 0.69625, 0.958952", \
+            "0.107033, 0.380977, 0.486872, 0.617866, 0.779978, 0.979336, 1.24482", \
+            "0.135014, 0.520822, 0.6764, 0.872647, 1.11846, 1.4206, 1.79082" \
           );
         }
         fall_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00831095, 0.0742294, 0.120517, 0.197091, 0.325306, 0.539002, 0.895161", \
-            "0.0266709, 0.0772723, 0.120831, 0.197335, 0.325468, 0.539106, 0.895189", \
-            "0.037437, 0.089615, 0.126829, 0.197934, 0.325559, 0.539079, 0.895203", \
-            "0.056596, 0.126814, 0.154864, 0.212719, 0.328122, 0.539106, 0.895198", \
-            "0.0860168, 0.192797, 0.230471, 0.278365, 0.367863, 0.550472, 0.895235", \
-            "0.136048, 0.298544, 0.355402, 0.424921, 0.512929, 0.649477, 0.935962", \
-            "0.221998, 0.46384, 0.552434, 0.659708, 0.790397, 0.95216, 1.17099" \
+            "0.0080924, 0.0742051, 0.120504, 0.19708, 0.3253, 0.538999, 0.895165", \
+            "0.0237249, 0.0759079, 0.120515, 0.197089, 0.325302, 0.538997, 0.895164", \
+            "0.0354214, 0.0879479, 0.125628, 0.197289, 0.325301, 0.538998, 0.895164", \
+            "0.0542616, 0.125432, 0.154049, 0.212247, 0.327569, 0.538998, 0.895164", \
+            "0.0846902, 0.192156, 0.229765, 0.277894, 0.367385, 0.550199, 0.895164", \
+            "0.134905, 0.298015, 0.355105, 0.424649, 0.512594, 0.649204, 0.93584", \
+            "0.221336, 0.463543, 0.552181, 0.659461, 0.790235, 0.951971, 1.17083" \
           );
         }
       }
@@ -320,26 +320,26 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00301877, 0.00395636, 0.0040442, 0.00409463, 0.00412466, 0.00415147, 0.00416482", \
-            "0.0032085, 0.00341033, 0.00359913, 0.00375871, 0.00388252, 0.00396971, 0.00402554", \
-            "0.0032822, 0.00329311, 0.00345428, 0.00362224, 0.00377463, 0.00389446, 0.00397922", \
-            "0.00441775, 0.00354684, 0.00352921, 0.00360042, 0.00371429, 0.00383671, 0.00394205", \
-            "0.00666534, 0.00465645, 0.00432292, 0.00406716, 0.00394807, 0.00392994, 0.00396958", \
-            "0.0116327, 0.00770865, 0.00681554, 0.00599567, 0.00529465, 0.00478807, 0.00447653", \
-            "0.0221299, 0.0153436, 0.0134637, 0.0115647, 0.00972996, 0.00809664, 0.00677478" \
+            "0.00303013, 0.00396873, 0.00405285, 0.00410787, 0.00414179, 0.00416506, 0.00417837", \
+            "0.00299509, 0.00348139, 0.00366986, 0.00383236, 0.00395713, 0.00404512, 0.00410265", \
+            "0.00337433, 0.00337523, 0.00352132, 0.0036872, 0.00384017, 0.00396157, 0.00404732", \
+            "0.00435425, 0.00358555, 0.00357278, 0.00363506, 0.00374812, 0.00387149, 0.00397711", \
+            "0.0066359, 0.00464425, 0.00431385, 0.00408054, 0.00396263, 0.00394638, 0.00398642", \
+            "0.0116263, 0.00770488, 0.00681115, 0.00598825, 0.00529726, 0.00479453, 0.00448375", \
+            "0.0221273, 0.0153415, 0.0134616, 0.0115628, 0.00972817, 0.00809637, 0.00677733" \
           );
         }
         fall_power (energy_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00283668, 0.00378233, 0.00384799, 0.00388998, 0.00391639, 0.00393249, 0.00394322", \
-            "0.00277162, 0.00323995, 0.00343204, 0.00357606, 0.00367819, 0.00374629, 0.00378968", \
-            "0.00282769, 0.00302844, 0.00329275, 0.00346991, 0.00360781, 0.00370689, 0.0037731", \
-            "0.00407782, 0.00330492, 0.0032865, 0.00343971, 0.00357205, 0.00368547, 0.00377088", \
-            "0.00625309, 0.00426621, 0.00402396, 0.00380617, 0.00376536, 0.00378283, 0.00382399", \
-            "0.0111599, 0.007172, 0.00631058, 0.00556325, 0.00495759, 0.00454707, 0.00430072", \
-            "0.0216589, 0.0146595, 0.0127356, 0.0108464, 0.00908708, 0.00758648, 0.00640647" \
+            "0.00286324, 0.00380192, 0.0038679, 0.00391044, 0.00393683, 0.00395342, 0.00396395", \
+            "0.00266008, 0.00335785, 0.00354373, 0.00368884, 0.00379246, 0.00386118, 0.00390544", \
+            "0.00299844, 0.00321048, 0.00339121, 0.00356174, 0.00369956, 0.00379991, 0.00386708", \
+            "0.00394206, 0.00332581, 0.0033796, 0.00349133, 0.00362025, 0.00373413, 0.0038204", \
+            "0.00619651, 0.00425586, 0.00399103, 0.00383733, 0.00378862, 0.00380649, 0.00384849", \
+            "0.0111672, 0.0071686, 0.00630726, 0.00555473, 0.00496313, 0.0045583, 0.00431215", \
+            "0.0216565, 0.0146576, 0.0127341, 0.0108443, 0.00908514, 0.0075829, 0.0064114" \
           );
         }
       }
@@ -380,11 +380,11 @@ library (swpecl_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0163363;
-      rise_capacitance : 0.0163399;
-      fall_capacitance : 0.0163327;
-      rise_capacitance_range (0.016107, 0.0164657);
-      fall_capacitance_range (0.0161336, 0.0165223);
+      capacitance : 0.0141087;
+      rise_capacitance : 0.014254;
+      fall_capacitance : 0.0139635;
+      rise_capacitance_range (0.0121129, 0.0163402);
+      fall_capacitance_range (0.0119498, 0.0163388);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -403,52 +403,52 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0198196, 0.0866126, 0.132084, 0.207137, 0.332693, 0.541882, 0.890489", \
-            "0.0400244, 0.119722, 0.165362, 0.240562, 0.366227, 0.575511, 0.924178", \
-            "0.0502215, 0.15349, 0.19906, 0.274164, 0.399916, 0.609243, 0.957948", \
-            "0.0634404, 0.211816, 0.266601, 0.342136, 0.467806, 0.677144, 1.02586", \
-            "0.0797977, 0.29215, 0.373261, 0.473792, 0.604194, 0.813455, 1.16207", \
-            "0.0977847, 0.396265, 0.515975, 0.665826, 0.853221, 1.08627, 1.43487", \
-            "0.114501, 0.526093, 0.698028, 0.918434, 1.19832, 1.54618, 1.97651" \
+            "0.0198346, 0.0866549, 0.132134, 0.207186, 0.332744, 0.541936, 0.890544", \
+            "0.0402554, 0.119901, 0.165541, 0.240775, 0.366486, 0.575792, 0.924478", \
+            "0.0506233, 0.153533, 0.199125, 0.274356, 0.400109, 0.60947, 0.958203", \
+            "0.0639169, 0.211958, 0.266701, 0.342174, 0.467877, 0.677234, 1.02599", \
+            "0.079982, 0.292268, 0.373335, 0.473832, 0.60422, 0.813471, 1.16212", \
+            "0.0977794, 0.396309, 0.516017, 0.665894, 0.853257, 1.08626, 1.43488", \
+            "0.114571, 0.526149, 0.69806, 0.918459, 1.19834, 1.54621, 1.97652" \
           );
         }
         rise_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0112353, 0.105483, 0.171261, 0.280038, 0.462191, 0.765778, 1.27175", \
-            "0.0317811, 0.106646, 0.171454, 0.280241, 0.462304, 0.76585, 1.27177", \
-            "0.0440611, 0.11695, 0.174332, 0.280133, 0.462364, 0.76588, 1.27183", \
-            "0.0622097, 0.152955, 0.198683, 0.289718, 0.462642, 0.765886, 1.27182", \
-            "0.0919815, 0.22609, 0.275756, 0.347758, 0.49175, 0.769524, 1.27181", \
-            "0.140525, 0.338159, 0.411864, 0.503562, 0.624272, 0.849296, 1.29224", \
-            "0.226471, 0.507421, 0.618629, 0.756389, 0.927397, 1.14334, 1.49262" \
+            "0.0111571, 0.105475, 0.171249, 0.280035, 0.462189, 0.765777, 1.27176", \
+            "0.0283871, 0.106073, 0.171256, 0.280041, 0.462185, 0.765774, 1.27175", \
+            "0.040648, 0.115927, 0.173815, 0.280041, 0.462185, 0.765775, 1.27175", \
+            "0.0598188, 0.152063, 0.198084, 0.289368, 0.462296, 0.765775, 1.27175", \
+            "0.0902252, 0.225301, 0.275235, 0.347261, 0.491528, 0.769299, 1.27175", \
+            "0.140056, 0.337654, 0.411514, 0.503147, 0.624045, 0.849173, 1.29214", \
+            "0.225793, 0.507164, 0.618384, 0.75614, 0.927228, 1.14323, 1.49249" \
           );
         }
         cell_fall (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0178948, 0.0683045, 0.102575, 0.159154, 0.253828, 0.411577, 0.674466", \
-            "0.0375356, 0.103236, 0.137597, 0.19431, 0.289046, 0.446836, 0.70976", \
-            "0.0488146, 0.138056, 0.172969, 0.229645, 0.324391, 0.482193, 0.745127", \
-            "0.063535, 0.194386, 0.241327, 0.300939, 0.39559, 0.553338, 0.816249", \
-            "0.0828835, 0.273763, 0.344242, 0.430934, 0.538746, 0.696194, 0.958872", \
-            "0.106557, 0.380795, 0.486679, 0.61778, 0.779889, 0.979273, 1.24477", \
-            "0.134594, 0.52068, 0.676247, 0.872508, 1.11837, 1.42055, 1.79075" \
+            "0.0179174, 0.0683506, 0.102624, 0.159206, 0.253882, 0.411631, 0.674521", \
+            "0.0382881, 0.103446, 0.137846, 0.194548, 0.289316, 0.447131, 0.710064", \
+            "0.0493716, 0.138467, 0.173128, 0.229811, 0.324594, 0.482432, 0.745385", \
+            "0.0642106, 0.194548, 0.241547, 0.300996, 0.395658, 0.553439, 0.816371", \
+            "0.0832661, 0.273901, 0.344433, 0.431063, 0.538781, 0.696222, 0.958923", \
+            "0.106786, 0.380894, 0.486809, 0.617817, 0.77994, 0.979306, 1.24479", \
+            "0.134682, 0.520704, 0.676308, 0.872576, 1.11841, 1.42056, 1.79079" \
           );
         }
         fall_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00829201, 0.074201, 0.120489, 0.197063, 0.325277, 0.538973, 0.895132", \
-            "0.0266453, 0.0772486, 0.1208, 0.197306, 0.32544, 0.539077, 0.89516", \
-            "0.0373548, 0.0895914, 0.126802, 0.197904, 0.32553, 0.53905, 0.895175", \
-            "0.0565626, 0.126799, 0.154844, 0.212694, 0.328095, 0.539077, 0.895168", \
-            "0.0859054, 0.192774, 0.230454, 0.27835, 0.367843, 0.550446, 0.895206", \
-            "0.13589, 0.298504, 0.355374, 0.4249, 0.512914, 0.649459, 0.935938", \
-            "0.221774, 0.463778, 0.552389, 0.659675, 0.790374, 0.952144, 1.17097" \
+            "0.00806832, 0.0741763, 0.120475, 0.197051, 0.325271, 0.538971, 0.895136", \
+            "0.0236871, 0.0758826, 0.120486, 0.19706, 0.325274, 0.538968, 0.895136", \
+            "0.0353722, 0.0879293, 0.125605, 0.197262, 0.325273, 0.538969, 0.895135", \
+            "0.0541863, 0.125416, 0.154032, 0.212225, 0.327543, 0.538969, 0.895135", \
+            "0.0845817, 0.192132, 0.229748, 0.277881, 0.367366, 0.550174, 0.895136", \
+            "0.134748, 0.297976, 0.355076, 0.424629, 0.512579, 0.649185, 0.935816", \
+            "0.221118, 0.463481, 0.552136, 0.65943, 0.790212, 0.951955, 1.17081" \
           );
         }
       }
@@ -458,26 +458,26 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00599339, 0.00786886, 0.0080444, 0.00814478, 0.00820538, 0.0082583, 0.00828268", \
-            "0.00637557, 0.00677798, 0.00715499, 0.00747395, 0.00772198, 0.00789504, 0.00800901", \
-            "0.0065256, 0.00654468, 0.00686625, 0.0072013, 0.0075056, 0.00774471, 0.00791685", \
-            "0.00880006, 0.00705332, 0.00701718, 0.00715943, 0.00738612, 0.00763067, 0.00783875", \
-            "0.0132974, 0.00927314, 0.00860506, 0.008093, 0.00785448, 0.00781752, 0.00789867", \
-            "0.023235, 0.0153787, 0.013592, 0.0119518, 0.0105482, 0.00953425, 0.00890841", \
-            "0.0442341, 0.0306504, 0.0268894, 0.0230899, 0.0194206, 0.016153, 0.0135114" \
+            "0.00601607, 0.00789328, 0.0080613, 0.00817187, 0.00823941, 0.00828557, 0.00831337", \
+            "0.00595006, 0.00692045, 0.00729646, 0.00762123, 0.00787061, 0.00804587, 0.00816324", \
+            "0.00671012, 0.00670874, 0.00699974, 0.00733123, 0.00763684, 0.00787951, 0.00805259", \
+            "0.00867193, 0.00713014, 0.00710371, 0.00722851, 0.00745318, 0.00769962, 0.00790884", \
+            "0.0132381, 0.00924838, 0.00858748, 0.00812056, 0.00788383, 0.00785042, 0.00793015", \
+            "0.0232228, 0.0153713, 0.0135832, 0.0119371, 0.0105542, 0.00954777, 0.00892528", \
+            "0.0442289, 0.0306462, 0.0268854, 0.0230861, 0.0194158, 0.0161519, 0.0135106" \
           );
         }
         fall_power (energy_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00565038, 0.00754404, 0.00767494, 0.0077589, 0.00781169, 0.00784441, 0.00786232", \
-            "0.0055172, 0.0064606, 0.00684464, 0.00713252, 0.00733606, 0.00747157, 0.0075589", \
-            "0.00564139, 0.0060377, 0.0065664, 0.00692049, 0.0071955, 0.00739291, 0.00752344", \
-            "0.00814349, 0.00659251, 0.00655436, 0.00685988, 0.00712428, 0.0073509, 0.00752274", \
-            "0.0124961, 0.00851614, 0.00803047, 0.00759391, 0.00751193, 0.00754654, 0.00762801", \
-            "0.0223129, 0.0143289, 0.0126054, 0.0111098, 0.0098975, 0.00907548, 0.00858305", \
-            "0.0433159, 0.0293057, 0.0254573, 0.0216772, 0.0181581, 0.0151553, 0.0127937" \
+            "0.00570469, 0.00758312, 0.00771539, 0.00779983, 0.00785319, 0.00788574, 0.00790619", \
+            "0.00530305, 0.00669605, 0.00706807, 0.00735752, 0.00756393, 0.00770197, 0.00779165", \
+            "0.00598143, 0.00640219, 0.00676267, 0.00710351, 0.00738006, 0.00757891, 0.00771373", \
+            "0.00787099, 0.00663396, 0.00674121, 0.00696374, 0.00722059, 0.00744761, 0.00762299", \
+            "0.0123829, 0.00849577, 0.00796525, 0.00765748, 0.00755963, 0.00759391, 0.00768065", \
+            "0.0223283, 0.014322, 0.0125988, 0.0110929, 0.0099081, 0.00909868, 0.00860594", \
+            "0.0433112, 0.0293017, 0.0254533, 0.0216732, 0.0181538, 0.0151483, 0.0128049" \
           );
         }
       }
@@ -518,11 +518,11 @@ library (swpecl_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00477961;
-      rise_capacitance : 0.00478305;
-      fall_capacitance : 0.00477616;
-      rise_capacitance_range (0.00477292, 0.00479663);
-      fall_capacitance_range (0.00473668, 0.00480501);
+      capacitance : 0.00456972;
+      rise_capacitance : 0.00459538;
+      fall_capacitance : 0.00454406;
+      rise_capacitance_range (0.00376512, 0.00478016);
+      fall_capacitance_range (0.00369772, 0.00477981);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -541,52 +541,52 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0562399, 0.126213, 0.171818, 0.24694, 0.372534, 0.581742, 0.93036", \
-            "0.0900394, 0.159809, 0.205417, 0.280573, 0.406253, 0.615503, 0.964147", \
-            "0.117389, 0.188914, 0.234353, 0.309601, 0.43522, 0.644533, 0.993175", \
-            "0.15627, 0.23105, 0.276484, 0.351552, 0.477077, 0.686263, 1.03492", \
-            "0.207719, 0.290715, 0.335828, 0.410758, 0.536207, 0.745115, 1.09357", \
-            "0.276011, 0.373336, 0.418774, 0.49312, 0.618041, 0.826843, 1.17506", \
-            "0.363931, 0.485304, 0.534398, 0.609268, 0.734061, 0.942468, 1.29026" \
+            "0.0562527, 0.126251, 0.171859, 0.246982, 0.372577, 0.581787, 0.930404", \
+            "0.0903767, 0.160058, 0.205777, 0.281014, 0.406699, 0.615968, 0.964623", \
+            "0.117512, 0.18835, 0.234012, 0.309253, 0.434964, 0.644264, 0.992942", \
+            "0.156127, 0.230546, 0.276187, 0.351224, 0.476806, 0.686049, 1.0347", \
+            "0.208098, 0.290268, 0.335572, 0.410488, 0.536026, 0.744948, 1.0934", \
+            "0.27605, 0.3731, 0.418531, 0.492901, 0.617895, 0.826689, 1.17494", \
+            "0.363979, 0.485288, 0.534227, 0.609066, 0.733911, 0.942365, 1.29016" \
           );
         }
         rise_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0171961, 0.108567, 0.174207, 0.28295, 0.465075, 0.768644, 1.27461", \
-            "0.0201559, 0.10897, 0.174493, 0.282988, 0.465157, 0.768655, 1.27465", \
-            "0.0273299, 0.109502, 0.174413, 0.283132, 0.465241, 0.768762, 1.27467", \
-            "0.0332774, 0.111623, 0.175618, 0.28364, 0.465209, 0.768672, 1.27464", \
-            "0.0446259, 0.116114, 0.177848, 0.285161, 0.466222, 0.769148, 1.27466", \
-            "0.0600011, 0.128236, 0.184865, 0.288314, 0.468341, 0.770693, 1.27567", \
-            "0.0837733, 0.155149, 0.204111, 0.299809, 0.4744, 0.774552, 1.27823" \
+            "0.0170462, 0.108558, 0.174205, 0.282944, 0.465071, 0.768644, 1.27461", \
+            "0.0179307, 0.108579, 0.174211, 0.282948, 0.465074, 0.768645, 1.27462", \
+            "0.022022, 0.108872, 0.174245, 0.282949, 0.465074, 0.768646, 1.27462", \
+            "0.029286, 0.110753, 0.17518, 0.28336, 0.465119, 0.768645, 1.27462", \
+            "0.0406612, 0.115232, 0.177632, 0.284862, 0.466125, 0.76912, 1.27462", \
+            "0.0574734, 0.126958, 0.184196, 0.288065, 0.468159, 0.770609, 1.27565", \
+            "0.0829683, 0.154282, 0.203444, 0.299225, 0.47426, 0.774486, 1.2782" \
           );
         }
         cell_fall (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0656531, 0.124683, 0.159491, 0.216366, 0.311214, 0.469068, 0.732021", \
-            "0.0984138, 0.15752, 0.192338, 0.249186, 0.34408, 0.501962, 0.764916", \
-            "0.126979, 0.187289, 0.222109, 0.278962, 0.373816, 0.53171, 0.794673", \
-            "0.164763, 0.230872, 0.266151, 0.323013, 0.417727, 0.575485, 0.838381", \
-            "0.216015, 0.289881, 0.325665, 0.382703, 0.477614, 0.635328, 0.897861", \
-            "0.279978, 0.36784, 0.405357, 0.462722, 0.557186, 0.714725, 0.977543", \
-            "0.35899, 0.468245, 0.510756, 0.57099, 0.66632, 0.823811, 1.08609" \
+            "0.0656903, 0.124723, 0.159535, 0.21641, 0.311259, 0.469113, 0.732066", \
+            "0.0985258, 0.157488, 0.192379, 0.249318, 0.344216, 0.502103, 0.765076", \
+            "0.126325, 0.186869, 0.221766, 0.278715, 0.373628, 0.531529, 0.794513", \
+            "0.165125, 0.23049, 0.265797, 0.322772, 0.417486, 0.575271, 0.838189", \
+            "0.215905, 0.289639, 0.325352, 0.382452, 0.477435, 0.63515, 0.897706", \
+            "0.280001, 0.367817, 0.405157, 0.462518, 0.557052, 0.714596, 0.977434", \
+            "0.358998, 0.46836, 0.510735, 0.570851, 0.666188, 0.823708, 1.08599" \
           );
         }
         fall_transition (delay_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0181733, 0.0815721, 0.126978, 0.203051, 0.331091, 0.544733, 0.900867", \
-            "0.0217358, 0.081778, 0.12731, 0.20319, 0.331162, 0.544791, 0.900926", \
-            "0.0281258, 0.083004, 0.127743, 0.203435, 0.331167, 0.544863, 0.900957", \
-            "0.0346815, 0.0872596, 0.13057, 0.204731, 0.331653, 0.54489, 0.900948", \
-            "0.0425746, 0.0947721, 0.135296, 0.208013, 0.333901, 0.546224, 0.901353", \
-            "0.0603013, 0.109666, 0.146044, 0.214368, 0.337562, 0.549068, 0.903555", \
-            "0.0846534, 0.138312, 0.170053, 0.231718, 0.34829, 0.555125, 0.907616" \
+            "0.0180285, 0.0815523, 0.12697, 0.203049, 0.331088, 0.544731, 0.900867", \
+            "0.0184457, 0.0816163, 0.126993, 0.203056, 0.331092, 0.544733, 0.900869", \
+            "0.0222697, 0.0822727, 0.127215, 0.203103, 0.331095, 0.544733, 0.900868", \
+            "0.0295012, 0.0862158, 0.129676, 0.204292, 0.33144, 0.54474, 0.900868", \
+            "0.0409712, 0.093437, 0.134669, 0.207689, 0.333697, 0.546076, 0.901276", \
+            "0.0579663, 0.108197, 0.145165, 0.213946, 0.337378, 0.548952, 0.903469", \
+            "0.0836387, 0.136951, 0.169146, 0.230995, 0.347923, 0.554988, 0.907576" \
           );
         }
       }
@@ -596,26 +596,26 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0111506, 0.0121618, 0.0122522, 0.0123044, 0.0123342, 0.0123506, 0.0123603", \
-            "0.01039, 0.0113979, 0.0115596, 0.0116805, 0.0117608, 0.0118121, 0.0118438", \
-            "0.0109242, 0.0114009, 0.011577, 0.0117222, 0.0118301, 0.0119033, 0.0119498", \
-            "0.0110928, 0.0115964, 0.0117781, 0.0119499, 0.01209, 0.0121945, 0.0122661", \
-            "0.0122222, 0.0123616, 0.0125087, 0.0126543, 0.0128055, 0.0129352, 0.0130333", \
-            "0.0148987, 0.014418, 0.0144975, 0.0146183, 0.0147611, 0.0148981, 0.0150182", \
-            "0.0208601, 0.0193048, 0.0192713, 0.0193061, 0.0193946, 0.0195121, 0.0196344" \
+            "0.0111537, 0.01217, 0.0122606, 0.0123133, 0.012343, 0.012359, 0.0123687", \
+            "0.0107618, 0.0115964, 0.0117558, 0.0118746, 0.0119547, 0.0120041, 0.0120341", \
+            "0.0107911, 0.0114762, 0.0116525, 0.0118011, 0.0119119, 0.0119873, 0.0120352", \
+            "0.0111529, 0.0116057, 0.0117795, 0.0119452, 0.0120855, 0.0121909, 0.0122629", \
+            "0.0122499, 0.0123393, 0.012484, 0.0126438, 0.0127986, 0.0129296, 0.013029", \
+            "0.0149157, 0.014403, 0.0144845, 0.0146061, 0.0147482, 0.0148896, 0.0150107", \
+            "0.0208639, 0.0192932, 0.019262, 0.0192992, 0.0193892, 0.0195081, 0.019631" \
           );
         }
         fall_power (energy_7x7_x2) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.002, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0108562, 0.0119122, 0.0120056, 0.0120597, 0.0120913, 0.0121162, 0.0121296", \
-            "0.0102441, 0.0114236, 0.0115803, 0.0116841, 0.0117581, 0.0118049, 0.0118321", \
-            "0.0105407, 0.0111431, 0.011329, 0.0114626, 0.0115555, 0.011618, 0.0116577", \
-            "0.0109225, 0.0114635, 0.0116981, 0.0118766, 0.0120028, 0.0120901, 0.0121478", \
-            "0.0122174, 0.0122977, 0.012492, 0.0126575, 0.0127965, 0.0129144, 0.0129952", \
-            "0.0150461, 0.0143543, 0.0144772, 0.0146257, 0.0147834, 0.0149125, 0.0150177", \
-            "0.0209557, 0.0192153, 0.0192234, 0.0192976, 0.0194163, 0.0195464, 0.0196641" \
+            "0.0108585, 0.0119166, 0.0120079, 0.0120644, 0.0120986, 0.0121206, 0.0121338", \
+            "0.0105273, 0.0114653, 0.0116147, 0.0117193, 0.0117888, 0.0118324, 0.01186", \
+            "0.0105901, 0.0113852, 0.0115621, 0.0116988, 0.0117953, 0.0118588, 0.0118997", \
+            "0.0110021, 0.0115461, 0.0117362, 0.0119002, 0.0120276, 0.0121166, 0.0121755", \
+            "0.0121816, 0.0122949, 0.0124683, 0.012642, 0.0127933, 0.012909, 0.0129904", \
+            "0.0149529, 0.0143523, 0.014469, 0.0146191, 0.0147741, 0.0149096, 0.0150141", \
+            "0.0209779, 0.0192119, 0.0192149, 0.0192915, 0.0194117, 0.0195427, 0.0196605" \
           );
         }
       }
@@ -656,11 +656,11 @@ library (swpecl_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00869101;
-      rise_capacitance : 0.00869741;
-      fall_capacitance : 0.00868461;
-      rise_capacitance_range (0.00866, 0.00873933);
-      fall_capacitance_range (0.00861575, 0.00872642);
+      capacitance : 0.00829159;
+      rise_capacitance : 0.00834067;
+      fall_capacitance : 0.00824251;
+      rise_capacitance_range (0.00668323, 0.0086895);
+      fall_capacitance_range (0.00654261, 0.00868875);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -679,52 +679,52 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0537227, 0.123359, 0.168944, 0.244054, 0.369638, 0.578841, 0.927454", \
-            "0.0872914, 0.156619, 0.202205, 0.277432, 0.403085, 0.612327, 0.960961", \
-            "0.114234, 0.184749, 0.230202, 0.305367, 0.430985, 0.64025, 0.988903", \
-            "0.150357, 0.225033, 0.270437, 0.345358, 0.470916, 0.680097, 1.02872", \
-            "0.200557, 0.281975, 0.327087, 0.40186, 0.527305, 0.736183, 1.08457", \
-            "0.265577, 0.361124, 0.40634, 0.480514, 0.605442, 0.814142, 1.16234", \
-            "0.3501, 0.46882, 0.517301, 0.591937, 0.71671, 0.92513, 1.27286" \
+            "0.0537362, 0.123395, 0.168986, 0.244095, 0.36968, 0.578884, 0.927497", \
+            "0.0875748, 0.156908, 0.202617, 0.277846, 0.403524, 0.61279, 0.961441", \
+            "0.113687, 0.184134, 0.229773, 0.304997, 0.430696, 0.639988, 0.98866", \
+            "0.150765, 0.224449, 0.270058, 0.345088, 0.470643, 0.679867, 1.02851", \
+            "0.20059, 0.28148, 0.326702, 0.401576, 0.527078, 0.735985, 1.08441", \
+            "0.265761, 0.360832, 0.406009, 0.4803, 0.605245, 0.813995, 1.16222", \
+            "0.350239, 0.468819, 0.517135, 0.591736, 0.71657, 0.925014, 1.27276" \
           );
         }
         rise_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0167387, 0.108483, 0.174151, 0.282899, 0.465026, 0.768595, 1.27457", \
-            "0.0206497, 0.108637, 0.174371, 0.283039, 0.465055, 0.768647, 1.27461", \
-            "0.0273875, 0.109684, 0.174582, 0.283165, 0.465097, 0.768675, 1.27459", \
-            "0.0334085, 0.110971, 0.175553, 0.283494, 0.465278, 0.76868, 1.27463", \
-            "0.0436018, 0.116533, 0.178244, 0.284929, 0.466311, 0.769212, 1.27465", \
-            "0.0593856, 0.127712, 0.184842, 0.288374, 0.46838, 0.770755, 1.27571", \
-            "0.085045, 0.154445, 0.203336, 0.29949, 0.474724, 0.774846, 1.27833" \
+            "0.016577, 0.108471, 0.174148, 0.282893, 0.465022, 0.768595, 1.27457", \
+            "0.0177461, 0.108493, 0.174155, 0.282895, 0.465024, 0.768597, 1.27457", \
+            "0.0218504, 0.10882, 0.174194, 0.282898, 0.465024, 0.768597, 1.27457", \
+            "0.0291443, 0.11066, 0.175167, 0.283358, 0.465102, 0.768597, 1.27457", \
+            "0.0406372, 0.114921, 0.177526, 0.284886, 0.466139, 0.769109, 1.27458", \
+            "0.0577151, 0.1263, 0.183864, 0.288039, 0.468228, 0.770644, 1.27565", \
+            "0.0837658, 0.153307, 0.202731, 0.299072, 0.474531, 0.774749, 1.2783" \
           );
         }
         cell_fall (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.062506, 0.120624, 0.155358, 0.212197, 0.307029, 0.464873, 0.727819", \
-            "0.0953183, 0.153234, 0.18804, 0.244921, 0.33978, 0.49764, 0.760594", \
-            "0.121716, 0.182294, 0.216937, 0.273784, 0.368676, 0.526539, 0.789493", \
-            "0.15932, 0.223873, 0.25893, 0.315864, 0.410474, 0.568189, 0.831075", \
-            "0.207374, 0.280101, 0.315487, 0.372439, 0.467344, 0.625008, 0.887511", \
-            "0.268801, 0.354637, 0.391586, 0.448672, 0.54305, 0.700497, 0.963276", \
-            "0.344524, 0.450906, 0.492623, 0.552262, 0.647411, 0.804899, 1.06713" \
+            "0.0625408, 0.120664, 0.1554, 0.212242, 0.307074, 0.464918, 0.727865", \
+            "0.0952507, 0.153331, 0.188151, 0.245062, 0.339944, 0.497822, 0.76079", \
+            "0.122025, 0.181818, 0.216625, 0.273531, 0.36842, 0.526307, 0.789283", \
+            "0.159177, 0.223415, 0.258593, 0.315561, 0.410223, 0.567973, 0.83087", \
+            "0.207723, 0.279797, 0.315234, 0.372204, 0.467126, 0.624842, 0.887351", \
+            "0.269018, 0.354564, 0.391388, 0.448455, 0.542879, 0.70036, 0.963149", \
+            "0.344586, 0.451027, 0.492592, 0.552121, 0.647275, 0.804791, 1.06704" \
           );
         }
         fall_transition (delay_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0176058, 0.0812046, 0.126767, 0.202959, 0.331039, 0.544687, 0.900822", \
-            "0.0189283, 0.081877, 0.127183, 0.203201, 0.331145, 0.54475, 0.900874", \
-            "0.0282661, 0.0831284, 0.127678, 0.2034, 0.331255, 0.54484, 0.900907", \
-            "0.0324037, 0.0872671, 0.130086, 0.204479, 0.331686, 0.544751, 0.900871", \
-            "0.0443559, 0.0944195, 0.135307, 0.207946, 0.333923, 0.546203, 0.901371", \
-            "0.0587612, 0.108585, 0.145425, 0.21418, 0.337619, 0.549093, 0.903617", \
-            "0.0852566, 0.137034, 0.169041, 0.230973, 0.348264, 0.555447, 0.907852" \
+            "0.0174667, 0.0811804, 0.126757, 0.20295, 0.331034, 0.544685, 0.900823", \
+            "0.0180502, 0.0812484, 0.126781, 0.202956, 0.331039, 0.544687, 0.900825", \
+            "0.0220896, 0.0820231, 0.127024, 0.202999, 0.331042, 0.544687, 0.900825", \
+            "0.0294165, 0.0858518, 0.12952, 0.204264, 0.33146, 0.544694, 0.900825", \
+            "0.0410012, 0.0928, 0.134244, 0.207524, 0.333731, 0.546122, 0.901294", \
+            "0.0582678, 0.107236, 0.14438, 0.213544, 0.337317, 0.549015, 0.903529", \
+            "0.0844599, 0.135856, 0.168032, 0.230338, 0.347899, 0.555298, 0.907818" \
           );
         }
       }
@@ -734,26 +734,26 @@ library (swpecl_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0211599, 0.0231867, 0.0233523, 0.0234453, 0.0234955, 0.023523, 0.0235363", \
-            "0.0196728, 0.0215954, 0.0219138, 0.0221487, 0.0223048, 0.0224026, 0.0224605", \
-            "0.0209598, 0.0218196, 0.0221681, 0.0224518, 0.0226622, 0.0228035, 0.0228938", \
-            "0.0212499, 0.0221715, 0.0225284, 0.0228735, 0.023153, 0.0233592, 0.0235004", \
-            "0.0233445, 0.023651, 0.0239465, 0.0242386, 0.0245369, 0.0247924, 0.0249822", \
-            "0.0287764, 0.0278575, 0.0280242, 0.0282709, 0.0285575, 0.0288295, 0.029065", \
-            "0.0408319, 0.0377082, 0.0376592, 0.0377445, 0.0379318, 0.0381732, 0.0384181" \
+            "0.0211642, 0.0232004, 0.0233668, 0.0234594, 0.0235098, 0.0235373, 0.0235553", \
+            "0.0203535, 0.0220381, 0.0223524, 0.0225849, 0.0227398, 0.0228355, 0.0228918", \
+            "0.0204288, 0.0218216, 0.022172, 0.0224639, 0.022682, 0.0228284, 0.0229228", \
+            "0.0211799, 0.0221145, 0.0224627, 0.0227915, 0.0230685, 0.0232741, 0.0234159", \
+            "0.0234172, 0.0236285, 0.0239225, 0.0242439, 0.0245515, 0.0248105, 0.0250034", \
+            "0.0288285, 0.0278224, 0.0279956, 0.0282463, 0.0285339, 0.0288164, 0.0290569", \
+            "0.0408577, 0.0376868, 0.0376416, 0.0377314, 0.0379215, 0.0381643, 0.0384156" \
           );
         }
         fall_power (energy_7x7_x4) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0207097, 0.0228149, 0.022987, 0.0230848, 0.0231411, 0.0231854, 0.0232114", \
-            "0.0194187, 0.0217447, 0.0220529, 0.0222564, 0.0224011, 0.0224919, 0.0225421", \
-            "0.020127, 0.021324, 0.0216825, 0.0219414, 0.0221207, 0.0222407, 0.0223192", \
-            "0.0208526, 0.0220452, 0.0224575, 0.022818, 0.0230663, 0.0232371, 0.023349", \
-            "0.0233004, 0.0236843, 0.0240761, 0.0244056, 0.0246702, 0.0249024, 0.0250577", \
-            "0.0291386, 0.0278623, 0.0281152, 0.0284178, 0.028727, 0.0289899, 0.0291896", \
-            "0.0411576, 0.0376729, 0.0376891, 0.0378508, 0.0380987, 0.0383627, 0.0386004" \
+            "0.0207118, 0.0228246, 0.022992, 0.0230949, 0.0231557, 0.0231948, 0.0232198", \
+            "0.0200317, 0.021922, 0.0222137, 0.0224175, 0.0225526, 0.0226371, 0.0226895", \
+            "0.0201742, 0.0217874, 0.0221367, 0.0224043, 0.0225918, 0.0227158, 0.0227916", \
+            "0.021019, 0.02214, 0.0225179, 0.0228414, 0.0230906, 0.0232646, 0.0233778", \
+            "0.023417, 0.0236777, 0.0240281, 0.0243751, 0.0246735, 0.0249015, 0.0250583", \
+            "0.0290327, 0.0278501, 0.0280951, 0.0284017, 0.0287122, 0.028981, 0.0291861", \
+            "0.0412048, 0.0376457, 0.037671, 0.037839, 0.0380889, 0.0383546, 0.0385921" \
           );
         }
       }

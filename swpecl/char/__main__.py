@@ -144,7 +144,7 @@ def library(corner: Corner, cells: list[Group], drives: set[int], source: str) -
     lib.set("comment", f"swpecl, ngspice 45 on the {source} netlists (build/pex), "
             f"mos_{corner.mos}, {corner.temp} C; input: linear ramp, 20-80 % = index_1; "
             "delay 50 % to 50 %; internal energy: mean of supply and ground charge times VDD, "
-            "less 1/2 C V^2; input capacitance: input charge of the edge / VDD")
+            "less 1/2 C V^2; input capacitance: input charge during the 0-100 % ramp / VDD")
     lib.set("delay_model", "table_lookup")
     lib.attrs += [("capacitive_load_unit", (1, "pf"))]
     for k, v in (("current_unit", "1uA"), ("leakage_power_unit", "1pW"),

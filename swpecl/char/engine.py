@@ -1,7 +1,9 @@
 """Table points as ngspice decks: one deck a (arc, input slew, load), one a leakage state.
 
 Waveform (stated in every Liberty header): the input is a linear ramp whose 20-80 % time is the
-table's slew (0-100 % = slew / 0.6); delay is 50 % in to 50 % out; transition is 20-80 %.
+table's slew (0-100 % = slew / 0.6); delay is 50 % in to 50 % out; transition is 20-80 %. Input capacitance is the charge the
+input takes while it ramps (0-100 %) over VDD: the charge the driving stage sees while it
+switches, Miller charge included as far as the output moves within the ramp.
 Internal energy of an edge is the mean of the charge the power pins deliver and the charge the
 ground pins take over that edge, times VDD, less the 1/2 C V^2 that OpenSTA adds per
 transition as switching power. Rise and fall then split the cell's own energy evenly, as the
@@ -31,6 +33,8 @@ SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # ns, the kit's
 LOADS_X1 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)     # pF, the kit's inv_1 index_2
 T0 = 0.05                      # ns before the first edge
 SETTLE = (0.5, 40.0)           # ns + ns/pF per unit drive: time for an output to settle
+TMAX = 0.002                   # ns, largest time step: 20-80 % of a 1 fF output is ~10 ps,
+                               # and a 2 ps step keeps it within 1 % of a 20x finer one
 
 
 def drive(cell: Cell) -> int:
@@ -109,8 +113,11 @@ def _energy(cell: Cell, tag: str, t_from: float, t_to: float) -> str:
 
 
 def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
-               source: str = "extracted") -> tuple[str, Path]:
-    """Input rises then falls; both output edges measured in one transient."""
+               source: str = "extracted", attempt: int = 0) -> tuple[str, Path]:
+    """Input rises then falls; both output edges measured in one transient. A further attempt
+    shrinks the largest step by 3 %: when the ramp's end falls on a whole number of steps,
+    ngspice 45 can be left a ~1e-24 s step before that breakpoint and stop ("timestep too
+    small"), and a step off that grid avoids it."""
     v, ramp = corner.vdd, slew / SLEW_FRACTION
     window = SETTLE[0] + SETTLE[1] * load / drive(cell)
     t1 = T0 + ramp + window
@@ -125,17 +132,19 @@ def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
     deck = (head + side
             + f"Vin in 0 PWL(0 0 {T0}n 0 {T0 + ramp}n {v} {t1}n {v} {t1 + ramp}n 0)\n"
             + _dut(cell, corner, source, conn) + f"Cload out 0 {load}p\n"
-            + ".control\n"
-            + f"tran {min(ramp, 0.2) / 50}n {t_end}n 0 {min(ramp / 10, 0.02)}n\n"
+            # Gear: within 0.5 % of trapezoidal at a 20x finer step, and it stalls less
+            # often where a slow ramp ends on a loaded output
+            + ".option method=gear\n.control\n"
+            + f"tran {min(ramp, 0.2) / 50}n {t_end}n 0 {min(ramp / 50, TMAX) * 0.97 ** attempt:.6g}n\n"
             + f"meas tran d_inrise trig v(in) val={h} rise=1 targ v(out) val={h} {out_on_rise}=1\n"
             + f"meas tran d_infall trig v(in) val={h} fall=1 targ v(out) val={h} {out_on_fall}=1\n"
             + f"meas tran t_rise trig v(out) val={lo} rise=1 targ v(out) val={hi} rise=1\n"
             + f"meas tran t_fall trig v(out) val={hi} fall=1 targ v(out) val={lo} fall=1\n"
-            + f"meas tran q_in_inrise integ i(vin) from=0 to={t1}n\n"
-            + f"meas tran q_in_infall integ i(vin) from={t1}n to={t_end}n\n"
+            + f"meas tran q_in_inrise integ i(vin) from={T0}n to={T0 + ramp}n\n"
+            + f"meas tran q_in_infall integ i(vin) from={t1}n to={t1 + ramp}n\n"
             + _energy(cell, "inrise", 0, t1) + _energy(cell, "infall", t1, t_end)
-            + f"meas tran v_settle_hi find v(out) at={t1}n\n"
-            + f"meas tran v_settle_lo find v(out) at={t_end}n\n"
+            + f"meas tran v_in_hi find v(out) at={t1}n\n"
+            + f"meas tran v_in_lo find v(out) at={t_end - 0.001}n\n"
             + ".endc\n.end\n")
     return deck, path
 
@@ -164,32 +173,52 @@ def cached(deck: str, netlist: Path) -> dict[str, float] | None:
     return json.loads(f.read_text()) if f.exists() else None
 
 
+class MeasureError(RuntimeError):
+    """ngspice ran but did not make every measurement a deck needs."""
+
+
 def run(deck: str, netlist: Path, need: tuple[str, ...] = (), fresh: bool = False) -> dict[str, float]:
     """Measurements of a deck, from the cache (unless fresh) or from ngspice; every name in
-    need must be there."""
+    need must be there. A failed deck is cached as failed too, so a resumed run skips it."""
     k = key(deck, netlist)
     f = CACHE / f"{k}.json"
     if f.exists() and not fresh:
-        return json.loads(f.read_text())
-    vals = sim.run(deck, f"char_{k}")
-    missing = [n for n in need if n not in vals]
-    if missing:
-        raise RuntimeError(f"ngspice measured no {', '.join(missing)} in {sim.SIM / 'runs' / ('char_' + k + '.cir')}"
-                           " (see its .log)")
-    write_atomic(f, json.dumps(vals, sort_keys=True))
+        vals = json.loads(f.read_text())
+    else:
+        vals = sim.run(deck, f"char_{k}")
+        missing = [n for n in need if n not in vals]
+        if missing:
+            vals = {"_failed": f"ngspice measured no {', '.join(missing)} in "
+                               f"{sim.SIM / 'runs' / ('char_' + k + '.cir')} (see its .log)"}
+        write_atomic(f, json.dumps(vals, sort_keys=True))
+    if "_failed" in vals:
+        raise MeasureError(vals["_failed"])
     return vals
 
 
-POINT_MEASURES = ("d_inrise", "d_infall", "t_rise", "t_fall", "q_in_inrise", "q_in_infall")
+POINT_MEASURES = ("d_inrise", "d_infall", "t_rise", "t_fall", "q_in_inrise", "q_in_infall",
+                  "v_in_hi", "v_in_lo")
+SETTLED = 0.01                 # output within 1 % of its rail at the end of each edge's window
 
 
 def point(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
           source: str = "extracted", fresh: bool = False) -> dict[str, float]:
     """One table point in Liberty units (ns, pF, pJ): delays and transitions by output edge,
     internal energy by output edge, input capacitance by input edge."""
-    deck, path = point_deck(cell, arc, corner, slew, load, source)
-    m = run(deck, path, POINT_MEASURES, fresh)
+    for attempt in range(3):
+        deck, path = point_deck(cell, arc, corner, slew, load, source, attempt)
+        try:
+            m = run(deck, path, POINT_MEASURES, fresh)
+            break
+        except MeasureError:
+            if attempt == 2:
+                raise
     v = corner.vdd
+    for name, want in (("v_in_hi", v * arc.positive), ("v_in_lo", v * (not arc.positive))):
+        if abs(m[name] - want) > SETTLED * v:
+            raise MeasureError(f"{cell.name} {arc.pin}->{arc.out} at {slew} ns, {load} pF: output "
+                               f"{m[name]:.3f} V at the end of its window, not {want:.2f} V; "
+                               "lengthen SETTLE in swpecl/char/engine.py")
     # charge in through the power pins (i < 0 leaves a source) and out through the grounds
     e = {tag: sum((-1 if corner.supplies[p] > 0 else 1) * m[f"q_{p.lower()}_{tag}"]
                   for p in cell.power) / 2 * v * 1e12 - load * v * v / 2   # pJ

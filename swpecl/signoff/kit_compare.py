@@ -1,9 +1,10 @@
-"""reports/kit_compare.md: our support cells next to the kit's, from one bench.
+"""reports/kit_compare.md: our support cells next to the kit's.
 
     python -m swpecl.signoff.kit_compare
 
-Same ngspice bench (swpecl.bench) on the kit's schematic netlist
-(libs.ref/sg13g2_stdcell/spice) and on ours, schematic and extracted.
+Per corner, from the Liberty files (ours from `make char`, the kit's own), read by one method
+(swpecl.char.nldm); then, at typ, one ngspice bench (swpecl.bench) on the kit's schematic
+netlist and on ours, schematic and extracted, so the netlist's share of a difference shows.
 """
 from __future__ import annotations
 
@@ -14,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from swpecl import ROOT
 from swpecl.bench import FIXED_LOAD, SLEW_0_100, TEMP, VDD, Dut, delay, tie
 from swpecl.cells import CELLS
+from swpecl.char import liberty, nldm
+from swpecl.char.corners import CORNERS
 from swpecl.signoff.common import KIT, jobs
 from swpecl.util import write_atomic
 from swpecl.views.lef import OUT as LEF
@@ -61,11 +64,48 @@ def table() -> str:
     return "\n".join(rows)
 
 
+def liberty_table() -> str:
+    """Area, Cin, FO4 delay and energy, leakage of each pair, at every corner, from Liberty."""
+    rows = ["| corner | cell | area um2 | Cin fF | FO4 delay ps | energy/transition fJ | leakage pW |",
+            "|---|---|---:|---:|---:|---:|---:|"]
+    for corner in CORNERS.values():
+        ours = liberty.read(ROOT / "lib" / "liberty" / f"swpecl_{corner.name}.lib")
+        kit = liberty.read(KIT / "libs.ref/sg13g2_stdcell/lib" / f"sg13g2_stdcell_{corner.name}.lib")
+        for c in CELLS.values():
+            if not c.kit_equivalent:
+                continue
+            for g in (kit.one("cell", c.kit_equivalent), ours.one("cell", c.name)):
+                if g.sub("pin") and any(p.one("timing") for p in g.sub("pin")):
+                    f = nldm.fo4(g, corner.vdd)
+                    timing = f"{f['cin'] * 1e3:.2f} | {f['delay'] * 1e3:.1f} | {f['energy'] * 1e3:.2f}"
+                else:
+                    timing = "- | - | -"
+                rows.append(f"| {corner.name} | {g.name} | {float(g.attr('area')):.2f} | {timing} | "
+                            f"{float(g.attr('cell_leakage_power')):.1f} |")
+    return "\n".join(rows)
+
+
 def main(argv: list[str]) -> int:
     text = f"""# Support cells next to the kit's sg13g2_stdcell
 
-Made by `make signoff` (`python -m swpecl.signoff.kit_compare`). One ngspice 45 bench for all
-rows (`swpecl/bench.py`): corner mos_tt, {TEMP} C, VDD {VDD} V. Netlists: **kit** = the
+Made by `make signoff` (`python -m swpecl.signoff.kit_compare`).
+
+## From the Liberty files, every corner
+
+Ours: `lib/liberty/swpecl_<corner>.lib` (`make char`, extracted netlists, see
+`reports/kit_inv1.md` for how our characterizer reads the kit's own inverter); the kit's:
+`libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_<corner>.lib`. Both read by one method
+(`swpecl/char/nldm.py`): Cin = the input pin's `capacitance`; FO4 = the arc's delay (mean of
+rise and fall) into 4 x Cin with the input slew the cell itself makes into that load; energy
+per transition = mean internal energy at that point plus 1/2 C V^2 of the load; leakage =
+`cell_leakage_power` (mean over input states). Corners: typ = mos_tt 25 C 1.20 V,
+slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
+
+{liberty_table()}
+
+## One bench at typ, three netlists
+
+One ngspice 45 bench for all rows (`swpecl/bench.py`): corner mos_tt, {TEMP} C, VDD {VDD} V. Netlists: **kit** = the
 kit's schematic netlist (`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`, with its
 drawn AS/AD), **schematic** = our hand CDL (`cdl/<CELL>.cdl`), **extracted** = our
 klayout-pex 2.5D netlist (`build/pex/<CELL>.spice`).

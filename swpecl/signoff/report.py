@@ -86,6 +86,9 @@ def speed() -> str:
 
 
 def readme_table() -> str:
+    from swpecl.char.__main__ import lib_path
+    from swpecl.char.corners import CORNERS
+    libs = {c: lib_path(k).read_text() if lib_path(k).exists() else "" for c, k in CORNERS.items()}
     rows = ["| cell | class | DRC | LVS | extracted | Liberty corners |", "|---|---|---|---|---|---|"]
     for name, c in CELLS.items():
         def ok(step):
@@ -93,7 +96,9 @@ def readme_table() -> str:
             return "-" if r is None else ("pass" if r.ok else "FAIL")
         lvs = ok("lvs") if load("lvs", name) else (ok("abut_lvs") + " (in a row)")
         ext = ok("bench") if load("bench", name) else ok("pex")
-        rows.append(f"| {name} | {c.lef_class} | {ok('drc')} | {lvs} | {ext} | none yet |")
+        corners = [k for k, text in libs.items() if f"cell ({name}) {{" in text]
+        rows.append(f"| {name} | {c.lef_class} | {ok('drc')} | {lvs} | {ext} | "
+                    f"{len(corners) or 'none'} ([datasheet](doc/datasheets/{name}.md)) |")
     return "\n".join(rows)
 
 

@@ -23,6 +23,9 @@ limits a step to some cells.
 | `make build` | `build/gds/<CELL>.gds` (top cell `<CELL>`), `build/swpecl.gds` |
 | `make views` | `lib/lef/swpecl.lef`, `lib/verilog/swpecl.v` |
 | `make drc lvs rules abut pex bench` | one sign-off step |
+| `make char` | `lib/liberty/swpecl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted netlists (resumable, cached in `build/char/`), lint, `reports/kit_inv1.md`, `reports/kit_compare.md`, datasheets |
+| `make datasheets` | `doc/datasheets/<CELL>.md` from the committed Liberty, pictures in `build/datasheets/` |
+| `make char_speed` | our characterizer next to CharLib (installed in `build/charlib_venv`), `reports/char_speed.md` |
 | `make picture` | `build/png/<CELL>.png` |
 | `make speed` | the 2-core wall time of `make`, into `reports/signoff.md` |
 
@@ -34,10 +37,26 @@ limits a step to some cells.
 | layout source | generator named in `swpecl/cells/__init__.py` (`inverters.py`, `ties.py`, `fillers.py`), primitives in `swpecl/layout.py` |
 | layout | `build/gds/<CELL>.gds` |
 | LEF / Verilog | `lib/lef/swpecl.lef` (with the kit's `sg13g2_tech.lef`), `lib/verilog/swpecl.v` |
+| Liberty | `lib/liberty/swpecl_<corner>.lib` (`make char`; characterizer in `swpecl/char/`) |
+| datasheet | `doc/datasheets/<CELL>.md` |
 | extracted netlist | `build/pex/<CELL>.spice` |
 | bench | `swpecl/bench.py`, judged in `swpecl/signoff/bench.py` |
-| sign-off results | `reports/signoff.md`, `reports/kit_compare.md` |
+| sign-off results | `reports/signoff.md`, `reports/kit_compare.md`, `reports/kit_inv1.md`, `reports/char_speed.md` |
 | row template | `tech/row.py`, `tech/ROW_TEMPLATE.md`, `tech/swpecl_rules.drc` |
+
+## Liberty
+
+`make char` characterizes every cell with ngspice 45 on its extracted netlist at the kit's
+three corners (`typ_1p20V_25C` mos_tt 25 C 1.20 V, `slow_1p08V_125C` mos_ss 125 C 1.08 V,
+`fast_1p32V_m40C` mos_ff -40 C 1.32 V), on the kit's 7x7 indices (loads scaled by the drive).
+Input: a linear ramp whose 20-80 % time is the slew index; delay 50 %-50 %; each file says so
+in its header. Every cell carries `pg_pin`s (VDD primary_power, VSS primary_ground, VPB nwell,
+VNB pwell), `related_power_pin`/`related_ground_pin` on every pin and `power_down_function` on
+every output; power-management attributes come from the cell's spec (`Cell.liberty`) and are
+written as they stand. `make test` checks that OpenSTA and Yosys read the files without a
+warning, lints them against the CDL (`python -m swpecl.char.lint`), re-simulates 3 points of 3
+cells per corner (2 %), and runs an OpenSTA SDF through the Verilog in Icarus.
+Sequential arcs (setup, hold, clock-to-Q) come with the first flip-flop and latch.
 
 ## Cells
 
@@ -47,17 +66,17 @@ rings; TAP ties them to the rails). Status from the last `make`:
 <!-- cells:begin -->
 | cell | class | DRC | LVS | extracted | Liberty corners |
 |---|---|---|---|---|---|
-| INV_X1 | CORE | pass | pass | pass | none yet |
-| INV_X2 | CORE | pass | pass | pass | none yet |
-| INV_X4 | CORE | pass | pass | pass | none yet |
-| BUF_X2 | CORE | pass | pass | pass | none yet |
-| BUF_X4 | CORE | pass | pass | pass | none yet |
-| TIEHI | CORE TIEHIGH | pass | pass | pass | none yet |
-| TIELO | CORE TIELOW | pass | pass | pass | none yet |
-| TAP | CORE WELLTAP | pass | pass (in a row) | pass | none yet |
-| DECAP | CORE SPACER | pass | pass | pass | none yet |
-| FILL1 | CORE SPACER | pass | pass (in a row) | pass | none yet |
-| FILL2 | CORE SPACER | pass | pass (in a row) | pass | none yet |
-| FILL4 | CORE SPACER | pass | pass (in a row) | pass | none yet |
-| FILL8 | CORE SPACER | pass | pass (in a row) | pass | none yet |
+| INV_X1 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/INV_X1.md)) |
+| INV_X2 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/INV_X2.md)) |
+| INV_X4 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/INV_X4.md)) |
+| BUF_X2 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/BUF_X2.md)) |
+| BUF_X4 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/BUF_X4.md)) |
+| TIEHI | CORE TIEHIGH | pass | pass | pass | 3 ([datasheet](doc/datasheets/TIEHI.md)) |
+| TIELO | CORE TIELOW | pass | pass | pass | 3 ([datasheet](doc/datasheets/TIELO.md)) |
+| TAP | CORE WELLTAP | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/TAP.md)) |
+| DECAP | CORE SPACER | pass | pass | pass | 3 ([datasheet](doc/datasheets/DECAP.md)) |
+| FILL1 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL1.md)) |
+| FILL2 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL2.md)) |
+| FILL4 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL4.md)) |
+| FILL8 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL8.md)) |
 <!-- cells:end -->

@@ -1,0 +1,52 @@
+# INV_X2: Inverter
+
+Function: `Y = !A` (Liberty `function`).
+Area 12.096 µm² (Liberty `area`); LEF class `CORE`; kit equivalent: `sg13g2_inv_2`.
+
+## Pins
+
+| pin | direction | role | related pins |
+|---|---|---|---|
+| A | input | signal | power VDD, ground VSS |
+| Y | output | `!A` | power VDD, ground VSS |
+| VDD | pg_pin | primary_power | bias VPB |
+| VSS | pg_pin | primary_ground | bias VNB |
+| VPB | pg_pin | nwell | physical connection device_layer |
+| VNB | pg_pin | pwell | physical connection device_layer |
+
+## Files
+
+- Schematic netlist (CDL): [cdl/INV_X2.cdl](../../cdl/INV_X2.cdl)
+- Layout generator: [swpecl/cells/inverters.py](../../swpecl/cells/inverters.py), `inv_chain(stages=(2,))`
+- Extracted netlist (built): [build/pex/INV_X2.spice](../../build/pex/INV_X2.spice)
+- LEF: [lib/lef/swpecl.lef](../../lib/lef/swpecl.lef); Verilog: [lib/verilog/swpecl.v](../../lib/verilog/swpecl.v)
+- Liberty: [lib/liberty/swpecl_typ_1p20V_25C.lib](../../lib/liberty/swpecl_typ_1p20V_25C.lib), [lib/liberty/swpecl_slow_1p08V_125C.lib](../../lib/liberty/swpecl_slow_1p08V_125C.lib), [lib/liberty/swpecl_fast_1p32V_m40C.lib](../../lib/liberty/swpecl_fast_1p32V_m40C.lib)
+- Benches: [swpecl/bench.py](../../swpecl/bench.py), [swpecl/signoff/bench.py](../../swpecl/signoff/bench.py); sign-off results: [reports/signoff.md](../../reports/signoff.md)
+
+## Key figures
+
+From the Liberty at the corners typ_1p20V_25C (tt, VDD 1.20 V, 25 °C), slow_1p08V_125C (ss, VDD 1.08 V, 125 °C), fast_1p32V_m40C (ff, VDD 1.32 V, -40 °C), characterized with ngspice on the extracted netlist (klayout-pex 2.5D, `build/pex/INV_X2.spice`). Stated point: input slew 0.3294 ns (20-80 %), load 129.6 fF. FO4: load 4 × the input capacitance at that corner, with the input slew the cell itself makes into that load (`swpecl/char/nldm.py`, as in `reports/kit_compare.md`); all read bilinearly from the tables. Internal energy excludes the load's ½CV². Rise / fall name the output edge.
+
+| quantity | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| input capacitance A (fF) | 7.49 | 6.97 | 8.05 |
+| A→Y delay rise / fall (ps) | 342.2 / 301.0 | 461.5 / 405.7 | 260.4 / 239.9 |
+| A→Y transition rise / fall (ps) | 289.4 / 212.2 | 432.8 / 328.2 | 208.9 / 169.2 |
+| FO4 load (fF) / slew (ps) | 30.0 / 63.7 | 27.9 / 95.4 | 32.2 / 45.5 |
+| A→Y FO4 delay rise / fall (ps) | 78.0 / 66.5 | 119.0 / 105.0 | 52.4 / 46.3 |
+| A→Y internal energy rise / fall (fJ) | 3.64 / 3.49 | 2.90 / 2.82 | 5.63 / 5.08 |
+| leakage when `!A&Y` (pW) | 78.8 | 264.9 | 143.1 |
+| leakage when `A&!Y` (pW) | 103.5 | 891.9 | 56.3 |
+| leakage, cell average (pW) | 91.2 | 578.4 | 99.7 |
+
+## Figures
+
+Built by `make datasheets`, not committed.
+
+![INV_X2 layout](../../build/datasheets/INV_X2_layout.png)
+
+![INV_X2 delay vs load, typ](../../build/datasheets/INV_X2_delay.png)
+
+---
+
+Made by `make datasheets` (`python -m swpecl.char.datasheet`); every figure is read from the committed Liberty (`lib/liberty/`). Do not edit; rerun after `make char`.
