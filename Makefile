@@ -79,6 +79,7 @@ char: $(STAMP)/signoff
 	$(PY) -m swpecl.char
 	$(PY) -m swpecl.char.lint lib/liberty/*.lib
 	$(PY) -m swpecl.char.kit_inv
+	$(PY) -m swpecl.char.kit_dff
 	$(PY) -m swpecl.signoff.kit_compare
 	$(PY) -m swpecl.char.datasheet
 

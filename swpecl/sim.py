@@ -81,6 +81,8 @@ def run(deck: str, tag: str, timeout: int = 600) -> dict[str, float]:
                        text=True, timeout=timeout)
     (work / f"{tag}.log").write_text(p.stdout + p.stderr)
     vals = {k.lower(): float(v) for k, v in MEAS.findall(p.stdout)}
+    if "simulation(s) aborted" in p.stdout + p.stderr:
+        vals["_aborted"] = 1.0      # measurements of a cut-short run are not to be trusted
     if p.returncode != 0 and not vals:
         raise RuntimeError(f"ngspice failed on {cir} (see {work / (tag + '.log')})")
     return vals

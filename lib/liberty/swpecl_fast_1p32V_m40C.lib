@@ -69,6 +69,16 @@ library (swpecl_fast_1p32V_m40C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
+  lu_table_template (constraint_4x4) {
+    variable_1 : "constrained_pin_transition";
+    variable_2 : "related_pin_transition";
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_4) {
+    variable_1 : "constrained_pin_transition";
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   cell (INV_X1) {
     area : 9.6768;
     cell_leakage_power : 49.8638;
@@ -270,7 +280,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0338926, 0.11723, 0.14951, 0.197175, 0.276889, 0.409672, 0.630902", \
             "0.0416285, 0.156381, 0.202367, 0.260375, 0.340626, 0.47329, 0.694423", \
             "0.0503384, 0.207242, 0.272676, 0.356404, 0.463057, 0.601329, 0.822245", \
-            "0.0584459, 0.271096, 0.362144, 0.48109, 0.635543, 0.831432, 1.0783", \
+            "0.0584459, 0.271097, 0.362144, 0.48109, 0.635543, 0.831432, 1.0783", \
             "0.0627574, 0.348417, 0.473143, 0.638124, 0.856466, 1.13957, 1.49993" \
           );
         }
@@ -296,7 +306,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.034861, 0.109158, 0.137313, 0.175464, 0.23867, 0.343955, 0.519379", \
             "0.0445505, 0.148713, 0.189221, 0.239949, 0.305862, 0.411035, 0.58637", \
             "0.0570162, 0.202449, 0.260977, 0.335019, 0.428555, 0.545979, 0.721068", \
-            "0.0725313, 0.273497, 0.356752, 0.463786, 0.600946, 0.773253, 0.988674", \
+            "0.0725313, 0.273498, 0.356752, 0.463786, 0.600946, 0.773253, 0.988674", \
             "0.0915945, 0.365593, 0.482312, 0.634262, 0.831982, 1.08455, 1.40255" \
           );
         }
@@ -309,7 +319,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.030198, 0.075397, 0.0970954, 0.140509, 0.223166, 0.369405, 0.613485", \
             "0.0459111, 0.10992, 0.134515, 0.169177, 0.23815, 0.371479, 0.613485", \
             "0.0721874, 0.164388, 0.199645, 0.244275, 0.303131, 0.410842, 0.623892", \
-            "0.117416, 0.24999, 0.301178, 0.365994, 0.448465, 0.554079, 0.721353", \
+            "0.117416, 0.249988, 0.301178, 0.365994, 0.448465, 0.554079, 0.721353", \
             "0.199016, 0.386977, 0.461377, 0.555601, 0.675996, 0.828032, 1.0208" \
           );
         }
@@ -408,7 +418,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0338142, 0.117202, 0.149488, 0.197152, 0.276866, 0.409649, 0.630878", \
             "0.0415271, 0.156344, 0.202338, 0.260352, 0.340604, 0.473267, 0.694398", \
             "0.0502046, 0.207191, 0.272634, 0.356371, 0.463032, 0.601307, 0.822222", \
-            "0.05827, 0.271028, 0.362089, 0.481045, 0.635508, 0.831404, 1.07828", \
+            "0.05827, 0.271029, 0.362089, 0.481045, 0.635508, 0.831404, 1.07828", \
             "0.0625317, 0.348327, 0.473069, 0.638065, 0.856418, 1.13953, 1.4999" \
           );
         }
@@ -434,7 +444,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0347898, 0.109134, 0.137294, 0.175446, 0.238652, 0.343937, 0.51936", \
             "0.044455, 0.14868, 0.189195, 0.239929, 0.305844, 0.411016, 0.586351", \
             "0.0568874, 0.202403, 0.26094, 0.334991, 0.428532, 0.545961, 0.721049", \
-            "0.0723609, 0.273434, 0.356702, 0.463747, 0.600915, 0.773229, 0.988655", \
+            "0.0723609, 0.273436, 0.356702, 0.463747, 0.600915, 0.773229, 0.988655", \
             "0.0913739, 0.365508, 0.482244, 0.634207, 0.831939, 1.08452, 1.40252" \
           );
         }
@@ -447,7 +457,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0301583, 0.0753854, 0.0970819, 0.140492, 0.223146, 0.369385, 0.613465", \
             "0.0458516, 0.109905, 0.134503, 0.169165, 0.238134, 0.37146, 0.613465", \
             "0.0721039, 0.164365, 0.199627, 0.244262, 0.303121, 0.410828, 0.623875", \
-            "0.117297, 0.249955, 0.301151, 0.365974, 0.448451, 0.554068, 0.72134", \
+            "0.117297, 0.249953, 0.301151, 0.365974, 0.448451, 0.554068, 0.72134", \
             "0.198864, 0.386925, 0.461338, 0.555571, 0.675974, 0.828015, 1.02079" \
           );
         }
@@ -463,7 +473,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0122747, 0.00962412, 0.00946594, 0.00951053, 0.00967673, 0.00987389, 0.0100404", \
             "0.019181, 0.0131775, 0.0120523, 0.0112046, 0.0106823, 0.0104323, 0.010348", \
             "0.0339286, 0.0230033, 0.0201996, 0.0175428, 0.0152487, 0.0135005, 0.0123036", \
-            "0.0644767, 0.0468189, 0.0412762, 0.0354634, 0.0296853, 0.0244288, 0.0200777", \
+            "0.0644767, 0.0468195, 0.0412762, 0.0354634, 0.0296853, 0.0244288, 0.0200777", \
             "0.12677, 0.100728, 0.0910444, 0.080085, 0.0682585, 0.0562805, 0.0449619" \
           );
         }
@@ -518,7 +528,7 @@ library (swpecl_fast_1p32V_m40C) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00482039;
+      capacitance : 0.0048204;
       rise_capacitance : 0.00483419;
       fall_capacitance : 0.0048066;
       rise_capacitance_range (0.00405085, 0.00497988);
@@ -559,7 +569,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0180326, 0.0711821, 0.112475, 0.181792, 0.298336, 0.492878, 0.817138", \
             "0.023609, 0.0734532, 0.113765, 0.182564, 0.298829, 0.493049, 0.817138", \
             "0.0321215, 0.0791071, 0.116922, 0.184183, 0.299904, 0.4938, 0.817602", \
-            "0.0452468, 0.092433, 0.126356, 0.189963, 0.303287, 0.495946, 0.818833", \
+            "0.0452468, 0.0924354, 0.126356, 0.189963, 0.303287, 0.495946, 0.818833", \
             "0.0660425, 0.118449, 0.148697, 0.206687, 0.315589, 0.505645, 0.825586" \
           );
         }
@@ -585,7 +595,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0179825, 0.05779, 0.0878248, 0.139209, 0.226507, 0.372852, 0.616906", \
             "0.0236826, 0.0612555, 0.0902933, 0.140916, 0.227564, 0.373346, 0.616918", \
             "0.0322754, 0.0682436, 0.095069, 0.143694, 0.229365, 0.374724, 0.617981", \
-            "0.0454476, 0.082247, 0.106431, 0.151741, 0.234366, 0.377701, 0.620045", \
+            "0.0454476, 0.0822411, 0.106431, 0.151741, 0.234366, 0.377701, 0.620045", \
             "0.0661888, 0.107344, 0.129886, 0.171244, 0.249849, 0.390046, 0.628952" \
           );
         }
@@ -601,7 +611,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0143572, 0.0147867, 0.0149989, 0.0151955, 0.0153554, 0.0154707, 0.015548", \
             "0.0160977, 0.0159539, 0.0161192, 0.0163053, 0.0164815, 0.0166256, 0.0167312", \
             "0.0201881, 0.0191007, 0.019162, 0.0192859, 0.0194405, 0.0195919, 0.01972", \
-            "0.0290718, 0.0264167, 0.0262861, 0.026264, 0.0263262, 0.026435, 0.0265567", \
+            "0.0290718, 0.0264166, 0.0262861, 0.026264, 0.0263262, 0.026435, 0.0265567", \
             "0.0474184, 0.0422832, 0.0418062, 0.041492, 0.041329, 0.0412907, 0.041331" \
           );
         }
@@ -614,7 +624,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0142394, 0.0147683, 0.0149966, 0.0151919, 0.0153405, 0.0154454, 0.0155137", \
             "0.0161573, 0.0160319, 0.0162319, 0.0164324, 0.0166061, 0.0167382, 0.0168306", \
             "0.0204627, 0.0192564, 0.0193703, 0.0195323, 0.0197038, 0.0198536, 0.0199693", \
-            "0.0295177, 0.0265968, 0.0265336, 0.0265783, 0.0266884, 0.0268207, 0.0269437", \
+            "0.0295177, 0.0265967, 0.0265336, 0.0265783, 0.0266884, 0.0268207, 0.0269437", \
             "0.0479309, 0.0424138, 0.0419976, 0.0417771, 0.0417049, 0.0417326, 0.0418087" \
           );
         }
@@ -658,7 +668,7 @@ library (swpecl_fast_1p32V_m40C) {
       related_ground_pin : "VSS";
       capacitance : 0.00878314;
       rise_capacitance : 0.00880898;
-      fall_capacitance : 0.00875731;
+      fall_capacitance : 0.0087573;
       rise_capacitance_range (0.00727629, 0.00908894);
       fall_capacitance_range (0.0071088, 0.00908856);
       max_transition : 2.5074;
@@ -684,7 +694,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0848396, 0.131893, 0.160901, 0.208546, 0.288255, 0.421021, 0.642222", \
             "0.109916, 0.160273, 0.189123, 0.236775, 0.316446, 0.449067, 0.670188", \
             "0.143784, 0.200733, 0.229576, 0.276954, 0.356426, 0.48906, 0.710023", \
-            "0.188776, 0.256913, 0.287118, 0.334906, 0.414619, 0.547145, 0.768005", \
+            "0.188776, 0.256912, 0.287118, 0.334906, 0.414619, 0.547145, 0.768005", \
             "0.248201, 0.332138, 0.367346, 0.417701, 0.499296, 0.63422, 0.856687" \
           );
         }
@@ -697,7 +707,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0179248, 0.0710864, 0.112448, 0.181785, 0.298303, 0.492846, 0.817106", \
             "0.0235418, 0.0732346, 0.113683, 0.182556, 0.298826, 0.493038, 0.817106", \
             "0.0321615, 0.0787252, 0.116737, 0.184161, 0.299925, 0.493803, 0.81759", \
-            "0.0455518, 0.0918432, 0.125994, 0.189935, 0.303451, 0.496073, 0.818873", \
+            "0.0455518, 0.0918484, 0.125994, 0.189935, 0.303451, 0.496073, 0.818873", \
             "0.0668009, 0.117799, 0.14807, 0.206475, 0.315894, 0.50616, 0.825955" \
           );
         }
@@ -710,7 +720,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0886561, 0.130562, 0.154016, 0.191914, 0.255144, 0.360434, 0.535853", \
             "0.112564, 0.158092, 0.181647, 0.219722, 0.283166, 0.388255, 0.56353", \
             "0.143514, 0.195412, 0.219543, 0.257601, 0.320765, 0.426038, 0.601408", \
-            "0.182245, 0.244219, 0.270484, 0.309692, 0.373389, 0.478721, 0.653897", \
+            "0.182245, 0.24422, 0.270484, 0.309692, 0.373389, 0.478721, 0.653897", \
             "0.228647, 0.304777, 0.336088, 0.379175, 0.445577, 0.553705, 0.731273" \
           );
         }
@@ -723,7 +733,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0179261, 0.0575795, 0.0877118, 0.139179, 0.22648, 0.372821, 0.616877", \
             "0.0236267, 0.0608661, 0.0900363, 0.140834, 0.227567, 0.373356, 0.616893", \
             "0.0323451, 0.0676754, 0.0946524, 0.143499, 0.229332, 0.374752, 0.617994", \
-            "0.0457588, 0.0815576, 0.105827, 0.151447, 0.234402, 0.377853, 0.62013", \
+            "0.0457588, 0.0815643, 0.105827, 0.151447, 0.234402, 0.377853, 0.62013", \
             "0.0669213, 0.106717, 0.129134, 0.170772, 0.24992, 0.390543, 0.629461" \
           );
         }
@@ -739,7 +749,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0274057, 0.0283098, 0.0287353, 0.029126, 0.0294416, 0.0296681, 0.0298214", \
             "0.0309454, 0.0307059, 0.031045, 0.0314192, 0.0317707, 0.0320554, 0.0322652", \
             "0.0392305, 0.0370822, 0.0372222, 0.03748, 0.0377952, 0.0380991, 0.0383533", \
-            "0.0571547, 0.0518071, 0.0515721, 0.0515504, 0.0516915, 0.0519177, 0.0521631", \
+            "0.0571547, 0.051807, 0.0515721, 0.0515504, 0.0516915, 0.0519177, 0.0521631", \
             "0.0940501, 0.0836319, 0.0827111, 0.0821174, 0.0818234, 0.0817688, 0.0818633" \
           );
         }
@@ -752,7 +762,7 @@ library (swpecl_fast_1p32V_m40C) {
             "0.0273332, 0.0284383, 0.0288946, 0.0292802, 0.029573, 0.0297769, 0.0299113", \
             "0.0312188, 0.0310153, 0.0314218, 0.0318223, 0.0321674, 0.0324278, 0.0326076", \
             "0.0399139, 0.037527, 0.0377713, 0.0381036, 0.0384493, 0.0387479, 0.0389797", \
-            "0.0581529, 0.05228, 0.0521789, 0.0522884, 0.0525225, 0.0527928, 0.0530413", \
+            "0.0581529, 0.0522793, 0.0521789, 0.0522884, 0.0525225, 0.0527928, 0.0530413", \
             "0.0951487, 0.0839897, 0.0831899, 0.082781, 0.0826639, 0.0827391, 0.0829005" \
           );
         }
@@ -823,9 +833,9 @@ library (swpecl_fast_1p32V_m40C) {
   }
   cell (TAP) {
     area : 4.8384;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -837,10 +847,10 @@ library (swpecl_fast_1p32V_m40C) {
   }
   cell (DECAP) {
     area : 19.3536;
-    cell_leakage_power : 743.889;
     dont_touch : true;
     dont_use : true;
     is_decap_cell : true;
+    cell_leakage_power : 743.889;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -864,10 +874,10 @@ library (swpecl_fast_1p32V_m40C) {
   }
   cell (FILL1) {
     area : 2.4192;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -891,10 +901,10 @@ library (swpecl_fast_1p32V_m40C) {
   }
   cell (FILL2) {
     area : 4.8384;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -918,10 +928,10 @@ library (swpecl_fast_1p32V_m40C) {
   }
   cell (FILL4) {
     area : 9.6768;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -945,10 +955,10 @@ library (swpecl_fast_1p32V_m40C) {
   }
   cell (FILL8) {
     area : 19.3536;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";

@@ -69,6 +69,16 @@ library (swpecl_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
+  lu_table_template (constraint_4x4) {
+    variable_1 : "constrained_pin_transition";
+    variable_2 : "related_pin_transition";
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_4) {
+    variable_1 : "constrained_pin_transition";
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   cell (INV_X1) {
     area : 9.6768;
     cell_leakage_power : 289.273;
@@ -171,7 +181,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0454483, 0.129156, 0.202631, 0.329637, 0.542313, 0.896772, 1.48754", \
             "0.0714064, 0.154892, 0.214739, 0.330838, 0.542313, 0.896772, 1.48754", \
             "0.11292, 0.232012, 0.27709, 0.366853, 0.550872, 0.896772, 1.48754", \
-            "0.178802, 0.365717, 0.429823, 0.510177, 0.644484, 0.931768, 1.48803", \
+            "0.178802, 0.365716, 0.429823, 0.510177, 0.644484, 0.931768, 1.48803", \
             "0.286305, 0.580225, 0.680763, 0.801224, 0.950781, 1.15924, 1.60171" \
           );
         }
@@ -187,7 +197,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.00149249, 0.00168858, 0.00176027, 0.00182335, 0.00187226, 0.00190741, 0.00193061", \
             "0.00162381, 0.00163991, 0.00169448, 0.00175845, 0.00181959, 0.0018692, 0.00190508", \
             "0.001993, 0.00172162, 0.00171468, 0.00173605, 0.00177915, 0.00182874, 0.00187258", \
-            "0.00288414, 0.00213953, 0.0020116, 0.00191819, 0.00186791, 0.00185817, 0.00187427", \
+            "0.00288414, 0.00213957, 0.0020116, 0.00191819, 0.00186791, 0.00185817, 0.00187427", \
             "0.00489027, 0.00335434, 0.0030054, 0.00268331, 0.00240978, 0.00220607, 0.00207833" \
           );
         }
@@ -309,7 +319,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0424808, 0.126696, 0.199869, 0.326878, 0.539549, 0.894008, 1.48477", \
             "0.0667787, 0.153053, 0.212429, 0.328189, 0.53955, 0.894009, 1.48477", \
             "0.10556, 0.230278, 0.275495, 0.364725, 0.548336, 0.894009, 1.48477", \
-            "0.16747, 0.3631, 0.427886, 0.508697, 0.642543, 0.929365, 1.4853", \
+            "0.16747, 0.363099, 0.427886, 0.508697, 0.642543, 0.929365, 1.4853", \
             "0.26969, 0.576023, 0.677761, 0.799046, 0.949149, 1.15751, 1.59946" \
           );
         }
@@ -325,7 +335,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.00237561, 0.00276114, 0.0029059, 0.00303274, 0.00313083, 0.00320055, 0.00324677", \
             "0.00266908, 0.00266836, 0.00277668, 0.00290413, 0.00302612, 0.00312456, 0.00319608", \
             "0.00345258, 0.00284008, 0.00282245, 0.00286266, 0.00294689, 0.00304497, 0.00313216", \
-            "0.00530425, 0.00368845, 0.00342475, 0.00323271, 0.00312897, 0.0031068, 0.00313704", \
+            "0.00530425, 0.00368849, 0.00342475, 0.00323271, 0.00312897, 0.0031068, 0.00313704", \
             "0.00941203, 0.00613954, 0.00542663, 0.00477259, 0.00421811, 0.00380747, 0.00354834" \
           );
         }
@@ -463,7 +473,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.00471862, 0.00548797, 0.00577683, 0.00603035, 0.00622641, 0.00636581, 0.00645648", \
             "0.00530677, 0.00530302, 0.00551934, 0.00577394, 0.00601777, 0.00621448, 0.00635633", \
             "0.0068755, 0.00564695, 0.00561159, 0.00569193, 0.00585967, 0.00605504, 0.00622762", \
-            "0.0105815, 0.00734435, 0.00681695, 0.0064325, 0.00622362, 0.0061801, 0.0062376", \
+            "0.0105815, 0.00734488, 0.00681695, 0.0064325, 0.00622362, 0.0061801, 0.0062376", \
             "0.0188005, 0.0122479, 0.0108213, 0.00951202, 0.00840335, 0.0075813, 0.00705951" \
           );
         }
@@ -476,7 +486,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.00430814, 0.00532395, 0.00562017, 0.00585813, 0.00603246, 0.00615221, 0.00623574", \
             "0.00491249, 0.0050952, 0.00536087, 0.00563036, 0.00586079, 0.00603451, 0.00615885", \
             "0.00655277, 0.0054017, 0.00542222, 0.00555353, 0.00574002, 0.00592358, 0.00607345", \
-            "0.0103828, 0.00718512, 0.00666475, 0.00631207, 0.00614193, 0.00611362, 0.00615796", \
+            "0.0103828, 0.00718513, 0.00666475, 0.00631207, 0.00614193, 0.00611362, 0.00615796", \
             "0.0187537, 0.0124321, 0.0109519, 0.00959522, 0.0084654, 0.00764254, 0.00711703" \
           );
         }
@@ -559,7 +569,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0284204, 0.168096, 0.269521, 0.437539, 0.718954, 1.18802, 1.96981", \
             "0.0367804, 0.168918, 0.269686, 0.437542, 0.718954, 1.18802, 1.96981", \
             "0.0516681, 0.173186, 0.27198, 0.438666, 0.719339, 1.18802, 1.96981", \
-            "0.0749632, 0.184227, 0.278021, 0.442165, 0.721616, 1.18935, 1.97019", \
+            "0.0749632, 0.184226, 0.278021, 0.442165, 0.721616, 1.18935, 1.97019", \
             "0.109373, 0.212736, 0.295484, 0.451111, 0.726752, 1.19311, 1.97256" \
           );
         }
@@ -585,7 +595,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0293222, 0.133888, 0.209506, 0.335953, 0.548448, 0.902844, 1.49357", \
             "0.0373146, 0.135559, 0.210053, 0.336042, 0.548453, 0.902844, 1.49357", \
             "0.05193, 0.142989, 0.215015, 0.338581, 0.549471, 0.902884, 1.49357", \
-            "0.0751639, 0.157978, 0.224885, 0.344961, 0.553844, 0.90574, 1.4948", \
+            "0.0751639, 0.157975, 0.224885, 0.344961, 0.553844, 0.90574, 1.4948", \
             "0.109649, 0.189377, 0.247727, 0.358955, 0.561673, 0.91138, 1.49912" \
           );
         }
@@ -614,7 +624,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0083111, 0.00902505, 0.0091427, 0.00922707, 0.00928452, 0.00932215, 0.0093478", \
             "0.00834822, 0.0089453, 0.00908517, 0.00919685, 0.00927908, 0.00933536, 0.00937361", \
             "0.00868045, 0.00906888, 0.00921502, 0.00934775, 0.00945483, 0.00953377, 0.00958906", \
-            "0.00963209, 0.00967859, 0.00980556, 0.0099401, 0.0100643, 0.0101648, 0.0102397", \
+            "0.00963209, 0.00967865, 0.00980556, 0.0099401, 0.0100643, 0.0101648, 0.0102397", \
             "0.0118801, 0.0113725, 0.0114471, 0.0115548, 0.011675, 0.0117873, 0.0118802" \
           );
         }
@@ -684,7 +694,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.151302, 0.259565, 0.331112, 0.44891, 0.645731, 0.973467, 1.5195", \
             "0.203993, 0.314894, 0.386214, 0.503926, 0.700738, 1.02849, 1.57455", \
             "0.277367, 0.395586, 0.466771, 0.584241, 0.780605, 1.10812, 1.65405", \
-            "0.374224, 0.509103, 0.579693, 0.696542, 0.892682, 1.21971, 1.76503", \
+            "0.374224, 0.509102, 0.579693, 0.696542, 0.892682, 1.21971, 1.76503", \
             "0.498973, 0.665491, 0.737227, 0.853155, 1.04828, 1.37461, 1.91953" \
           );
         }
@@ -697,7 +707,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0281163, 0.16796, 0.269432, 0.437459, 0.718876, 1.18794, 1.96974", \
             "0.0365695, 0.16886, 0.26967, 0.437462, 0.718875, 1.18794, 1.96974", \
             "0.0515881, 0.173012, 0.272, 0.438701, 0.719333, 1.18794, 1.96974", \
-            "0.0751625, 0.183671, 0.277838, 0.442231, 0.72171, 1.18937, 1.97017", \
+            "0.0751625, 0.183668, 0.277838, 0.442231, 0.72171, 1.18937, 1.97017", \
             "0.110147, 0.211572, 0.294796, 0.451049, 0.726993, 1.19328, 1.97262" \
           );
         }
@@ -710,7 +720,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.16177, 0.256484, 0.314518, 0.409612, 0.568268, 0.832323, 1.27218", \
             "0.215619, 0.314108, 0.372024, 0.467041, 0.625671, 0.889723, 1.32959", \
             "0.28913, 0.396101, 0.454506, 0.549813, 0.707918, 0.971603, 1.41125", \
-            "0.383419, 0.506595, 0.565527, 0.660355, 0.818668, 1.08257, 1.52131", \
+            "0.383419, 0.506594, 0.565527, 0.660355, 0.818668, 1.08257, 1.52131", \
             "0.500076, 0.651145, 0.713297, 0.80854, 0.966035, 1.22894, 1.66791" \
           );
         }
@@ -752,7 +762,7 @@ library (swpecl_slow_1p08V_125C) {
             "0.0157546, 0.0171919, 0.0174222, 0.0175865, 0.0176976, 0.0177705, 0.0178189", \
             "0.0158398, 0.0170518, 0.0173283, 0.0175479, 0.0177082, 0.017817, 0.0178931", \
             "0.0165231, 0.0173247, 0.0176165, 0.0178787, 0.0180893, 0.0182432, 0.0183491", \
-            "0.0184611, 0.0185799, 0.0188382, 0.0191075, 0.0193535, 0.0195511, 0.0196977", \
+            "0.0184611, 0.01858, 0.0188382, 0.0191075, 0.0193535, 0.0195511, 0.0196977", \
             "0.0230241, 0.0220219, 0.0221816, 0.0224034, 0.0226458, 0.0228701, 0.023055" \
           );
         }
@@ -823,9 +833,9 @@ library (swpecl_slow_1p08V_125C) {
   }
   cell (TAP) {
     area : 4.8384;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -837,10 +847,10 @@ library (swpecl_slow_1p08V_125C) {
   }
   cell (DECAP) {
     area : 19.3536;
-    cell_leakage_power : 40.0578;
     dont_touch : true;
     dont_use : true;
     is_decap_cell : true;
+    cell_leakage_power : 40.0578;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -864,10 +874,10 @@ library (swpecl_slow_1p08V_125C) {
   }
   cell (FILL1) {
     area : 2.4192;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -891,10 +901,10 @@ library (swpecl_slow_1p08V_125C) {
   }
   cell (FILL2) {
     area : 4.8384;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -918,10 +928,10 @@ library (swpecl_slow_1p08V_125C) {
   }
   cell (FILL4) {
     area : 9.6768;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -945,10 +955,10 @@ library (swpecl_slow_1p08V_125C) {
   }
   cell (FILL8) {
     area : 19.3536;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";

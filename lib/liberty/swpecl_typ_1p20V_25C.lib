@@ -69,6 +69,16 @@ library (swpecl_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
+  lu_table_template (constraint_4x4) {
+    variable_1 : "constrained_pin_transition";
+    variable_2 : "related_pin_transition";
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_4) {
+    variable_1 : "constrained_pin_transition";
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   cell (INV_X1) {
     area : 9.6768;
     cell_leakage_power : 45.5943;
@@ -283,7 +293,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0407091, 0.115957, 0.173852, 0.280082, 0.462226, 0.765815, 1.2718", \
             "0.0599055, 0.152086, 0.198113, 0.289403, 0.462336, 0.765815, 1.2718", \
             "0.0903514, 0.225334, 0.27526, 0.347287, 0.491561, 0.769338, 1.2718", \
-            "0.14023, 0.337705, 0.411552, 0.503175, 0.62407, 0.849204, 1.29218", \
+            "0.14023, 0.337707, 0.411552, 0.503175, 0.62407, 0.849204, 1.29218", \
             "0.226025, 0.507243, 0.618443, 0.756184, 0.927259, 1.14326, 1.49252" \
           );
         }
@@ -309,7 +319,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0354214, 0.0879479, 0.125628, 0.197289, 0.325301, 0.538998, 0.895164", \
             "0.0542616, 0.125432, 0.154049, 0.212247, 0.327569, 0.538998, 0.895164", \
             "0.0846902, 0.192156, 0.229765, 0.277894, 0.367385, 0.550199, 0.895164", \
-            "0.134905, 0.298015, 0.355105, 0.424649, 0.512594, 0.649204, 0.93584", \
+            "0.134905, 0.298013, 0.355105, 0.424649, 0.512594, 0.649204, 0.93584", \
             "0.221336, 0.463543, 0.552181, 0.659461, 0.790235, 0.951971, 1.17083" \
           );
         }
@@ -325,7 +335,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.00337433, 0.00337523, 0.00352132, 0.0036872, 0.00384017, 0.00396157, 0.00404732", \
             "0.00435425, 0.00358555, 0.00357278, 0.00363506, 0.00374812, 0.00387149, 0.00397711", \
             "0.0066359, 0.00464425, 0.00431385, 0.00408054, 0.00396263, 0.00394638, 0.00398642", \
-            "0.0116263, 0.00770488, 0.00681115, 0.00598825, 0.00529726, 0.00479453, 0.00448375", \
+            "0.0116263, 0.00770498, 0.00681115, 0.00598825, 0.00529726, 0.00479453, 0.00448375", \
             "0.0221273, 0.0153415, 0.0134616, 0.0115628, 0.00972817, 0.00809637, 0.00677733" \
           );
         }
@@ -408,7 +418,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0506233, 0.153533, 0.199125, 0.274356, 0.400109, 0.60947, 0.958203", \
             "0.0639169, 0.211958, 0.266701, 0.342174, 0.467877, 0.677234, 1.02599", \
             "0.079982, 0.292268, 0.373335, 0.473832, 0.60422, 0.813471, 1.16212", \
-            "0.0977794, 0.396309, 0.516017, 0.665894, 0.853257, 1.08626, 1.43488", \
+            "0.0977794, 0.396308, 0.516017, 0.665894, 0.853257, 1.08626, 1.43488", \
             "0.114571, 0.526149, 0.69806, 0.918459, 1.19834, 1.54621, 1.97652" \
           );
         }
@@ -421,7 +431,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.040648, 0.115927, 0.173815, 0.280041, 0.462185, 0.765775, 1.27175", \
             "0.0598188, 0.152063, 0.198084, 0.289368, 0.462296, 0.765775, 1.27175", \
             "0.0902252, 0.225301, 0.275235, 0.347261, 0.491528, 0.769299, 1.27175", \
-            "0.140056, 0.337654, 0.411514, 0.503147, 0.624045, 0.849173, 1.29214", \
+            "0.140056, 0.337655, 0.411514, 0.503147, 0.624045, 0.849173, 1.29214", \
             "0.225793, 0.507164, 0.618384, 0.75614, 0.927228, 1.14323, 1.49249" \
           );
         }
@@ -447,7 +457,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0353722, 0.0879293, 0.125605, 0.197262, 0.325273, 0.538969, 0.895135", \
             "0.0541863, 0.125416, 0.154032, 0.212225, 0.327543, 0.538969, 0.895135", \
             "0.0845817, 0.192132, 0.229748, 0.277881, 0.367366, 0.550174, 0.895136", \
-            "0.134748, 0.297976, 0.355076, 0.424629, 0.512579, 0.649185, 0.935816", \
+            "0.134748, 0.297973, 0.355076, 0.424629, 0.512579, 0.649185, 0.935816", \
             "0.221118, 0.463481, 0.552136, 0.65943, 0.790212, 0.951955, 1.17081" \
           );
         }
@@ -463,7 +473,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.00671012, 0.00670874, 0.00699974, 0.00733123, 0.00763684, 0.00787951, 0.00805259", \
             "0.00867193, 0.00713014, 0.00710371, 0.00722851, 0.00745318, 0.00769962, 0.00790884", \
             "0.0132381, 0.00924838, 0.00858748, 0.00812056, 0.00788383, 0.00785042, 0.00793015", \
-            "0.0232228, 0.0153713, 0.0135832, 0.0119371, 0.0105542, 0.00954777, 0.00892528", \
+            "0.0232228, 0.0153712, 0.0135832, 0.0119371, 0.0105542, 0.00954777, 0.00892528", \
             "0.0442289, 0.0306462, 0.0268854, 0.0230861, 0.0194158, 0.0161519, 0.0135106" \
           );
         }
@@ -559,7 +569,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.022022, 0.108872, 0.174245, 0.282949, 0.465074, 0.768646, 1.27462", \
             "0.029286, 0.110753, 0.17518, 0.28336, 0.465119, 0.768645, 1.27462", \
             "0.0406612, 0.115232, 0.177632, 0.284862, 0.466125, 0.76912, 1.27462", \
-            "0.0574734, 0.126958, 0.184196, 0.288065, 0.468159, 0.770609, 1.27565", \
+            "0.0574734, 0.126956, 0.184196, 0.288065, 0.468159, 0.770609, 1.27565", \
             "0.0829683, 0.154282, 0.203444, 0.299225, 0.47426, 0.774486, 1.2782" \
           );
         }
@@ -585,7 +595,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0222697, 0.0822727, 0.127215, 0.203103, 0.331095, 0.544733, 0.900868", \
             "0.0295012, 0.0862158, 0.129676, 0.204292, 0.33144, 0.54474, 0.900868", \
             "0.0409712, 0.093437, 0.134669, 0.207689, 0.333697, 0.546076, 0.901276", \
-            "0.0579663, 0.108197, 0.145165, 0.213946, 0.337378, 0.548952, 0.903469", \
+            "0.0579663, 0.108192, 0.145165, 0.213946, 0.337378, 0.548952, 0.903469", \
             "0.0836387, 0.136951, 0.169146, 0.230995, 0.347923, 0.554988, 0.907576" \
           );
         }
@@ -614,7 +624,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0105901, 0.0113852, 0.0115621, 0.0116988, 0.0117953, 0.0118588, 0.0118997", \
             "0.0110021, 0.0115461, 0.0117362, 0.0119002, 0.0120276, 0.0121166, 0.0121755", \
             "0.0121816, 0.0122949, 0.0124683, 0.012642, 0.0127933, 0.012909, 0.0129904", \
-            "0.0149529, 0.0143523, 0.014469, 0.0146191, 0.0147741, 0.0149096, 0.0150141", \
+            "0.0149529, 0.0143522, 0.014469, 0.0146191, 0.0147741, 0.0149096, 0.0150141", \
             "0.0209779, 0.0192119, 0.0192149, 0.0192915, 0.0194117, 0.0195427, 0.0196605" \
           );
         }
@@ -684,7 +694,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.113687, 0.184134, 0.229773, 0.304997, 0.430696, 0.639988, 0.98866", \
             "0.150765, 0.224449, 0.270058, 0.345088, 0.470643, 0.679867, 1.02851", \
             "0.20059, 0.28148, 0.326702, 0.401576, 0.527078, 0.735985, 1.08441", \
-            "0.265761, 0.360832, 0.406009, 0.4803, 0.605245, 0.813995, 1.16222", \
+            "0.265761, 0.360831, 0.406009, 0.4803, 0.605245, 0.813995, 1.16222", \
             "0.350239, 0.468819, 0.517135, 0.591736, 0.71657, 0.925014, 1.27276" \
           );
         }
@@ -697,7 +707,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0218504, 0.10882, 0.174194, 0.282898, 0.465024, 0.768597, 1.27457", \
             "0.0291443, 0.11066, 0.175167, 0.283358, 0.465102, 0.768597, 1.27457", \
             "0.0406372, 0.114921, 0.177526, 0.284886, 0.466139, 0.769109, 1.27458", \
-            "0.0577151, 0.1263, 0.183864, 0.288039, 0.468228, 0.770644, 1.27565", \
+            "0.0577151, 0.126302, 0.183864, 0.288039, 0.468228, 0.770644, 1.27565", \
             "0.0837658, 0.153307, 0.202731, 0.299072, 0.474531, 0.774749, 1.2783" \
           );
         }
@@ -723,7 +733,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0220896, 0.0820231, 0.127024, 0.202999, 0.331042, 0.544687, 0.900825", \
             "0.0294165, 0.0858518, 0.12952, 0.204264, 0.33146, 0.544694, 0.900825", \
             "0.0410012, 0.0928, 0.134244, 0.207524, 0.333731, 0.546122, 0.901294", \
-            "0.0582678, 0.107236, 0.14438, 0.213544, 0.337317, 0.549015, 0.903529", \
+            "0.0582678, 0.107234, 0.14438, 0.213544, 0.337317, 0.549015, 0.903529", \
             "0.0844599, 0.135856, 0.168032, 0.230338, 0.347899, 0.555298, 0.907818" \
           );
         }
@@ -752,7 +762,7 @@ library (swpecl_typ_1p20V_25C) {
             "0.0201742, 0.0217874, 0.0221367, 0.0224043, 0.0225918, 0.0227158, 0.0227916", \
             "0.021019, 0.02214, 0.0225179, 0.0228414, 0.0230906, 0.0232646, 0.0233778", \
             "0.023417, 0.0236777, 0.0240281, 0.0243751, 0.0246735, 0.0249015, 0.0250583", \
-            "0.0290327, 0.0278501, 0.0280951, 0.0284017, 0.0287122, 0.028981, 0.0291861", \
+            "0.0290327, 0.0278502, 0.0280951, 0.0284017, 0.0287122, 0.028981, 0.0291861", \
             "0.0412048, 0.0376457, 0.037671, 0.037839, 0.0380889, 0.0383546, 0.0385921" \
           );
         }
@@ -823,9 +833,9 @@ library (swpecl_typ_1p20V_25C) {
   }
   cell (TAP) {
     area : 4.8384;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -837,10 +847,10 @@ library (swpecl_typ_1p20V_25C) {
   }
   cell (DECAP) {
     area : 19.3536;
-    cell_leakage_power : 176.886;
     dont_touch : true;
     dont_use : true;
     is_decap_cell : true;
+    cell_leakage_power : 176.886;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -864,10 +874,10 @@ library (swpecl_typ_1p20V_25C) {
   }
   cell (FILL1) {
     area : 2.4192;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -891,10 +901,10 @@ library (swpecl_typ_1p20V_25C) {
   }
   cell (FILL2) {
     area : 4.8384;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -918,10 +928,10 @@ library (swpecl_typ_1p20V_25C) {
   }
   cell (FILL4) {
     area : 9.6768;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";
@@ -945,10 +955,10 @@ library (swpecl_typ_1p20V_25C) {
   }
   cell (FILL8) {
     area : 19.3536;
-    cell_leakage_power : 0;
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : "primary_power";

@@ -23,6 +23,8 @@ class Cell:
     # Liberty attributes beyond the measured ones, kept as written (power-management hook):
     # {"cell": {attr: value}, "pg_pin": {pin: {...}}, "pin": {pin: {...}}}
     liberty: dict = field(default_factory=dict, hash=False)
+    # a flip-flop's pins and state names (swpecl.char.seq); empty for combinational cells
+    seq: dict = field(default_factory=dict, hash=False)
 
     def build(self):
         import importlib

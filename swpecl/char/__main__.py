@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from swpecl import ROOT
 from swpecl.cells import CELLS, Cell
-from swpecl.char import engine, liberty
+from swpecl.char import engine, liberty, seq
 from swpecl.char.corners import CORNERS, Corner, get
 from swpecl.char.logic import read_cdl
 from swpecl.char.liberty import Group, index, table_values
@@ -41,7 +41,7 @@ def has_devices(cell: Cell) -> bool:
 
 def tasks(cell: Cell, corner: Corner, source: str) -> list[tuple]:
     """Every deck one cell needs at one corner, as (kind, args) for engine.point/leakage."""
-    if not has_devices(cell):
+    if not has_devices(cell) or cell.seq:     # a flop's benches run in seq.cell_group
         return []
     out = [("leak", (cell, corner, s, source)) for s in engine.states(cell)]
     for arc in engine.arcs(cell):
@@ -64,14 +64,10 @@ def run_all(work: list[tuple], label: str = "char") -> dict[tuple, object]:
     return results
 
 
-def cell_group(cell: Cell, corner: Corner, source: str, area: float,
-               results: dict[tuple, object]) -> Group:
-    """The Liberty cell group from measured points, with pg_pins and the cell's own attributes."""
+def base_group(cell: Cell, area: float) -> Group:
+    """A cell group with its area, its class attributes and its pg_pins."""
     g = Group("cell", [cell.name])
     g.set("area", round(area, 4))
-    leaks = [(engine.when(cell, s), results[("leak", (cell, corner, s, source))])
-             for s in engine.states(cell)] if has_devices(cell) else []
-    g.set("cell_leakage_power", sum(v for _, v in leaks) / len(leaks) if leaks else 0.0)
     if cell.lef_class == "CORE SPACER":
         g.set("dont_touch", True).set("dont_use", True)
         g.set("is_decap_cell" if has_devices(cell) else "is_filler_cell", True)
@@ -83,6 +79,18 @@ def cell_group(cell: Cell, corner: Corner, source: str, area: float,
             pg.set("physical_connection", "device_layer")
         elif BIAS.get(p) in cell.power:
             pg.set("related_bias_pin", BIAS[p])
+    return g
+
+
+def cell_group(cell: Cell, corner: Corner, source: str, area: float,
+               results: dict[tuple, object]) -> Group:
+    """The Liberty cell group from measured points, with pg_pins and the cell's own attributes."""
+    g = base_group(cell, area)
+    if cell.seq:
+        return apply_spec(seq.cell_group(seq.Flop(cell, corner, source), g), cell)
+    leaks = [(engine.when(cell, s), results[("leak", (cell, corner, s, source))])
+             for s in engine.states(cell)] if has_devices(cell) else []
+    g.set("cell_leakage_power", sum(v for _, v in leaks) / len(leaks) if leaks else 0.0)
     if len(leaks) > 1:
         for w, v in leaks:
             g.add("leakage_power", value=v, when=w)
@@ -169,6 +177,11 @@ def library(corner: Corner, cells: list[Group], drives: set[int], source: str) -
         p = lib.add("power_lut_template", f"energy_7x7_x{d}", variable_1="input_transition_time",
                     variable_2="total_output_net_capacitance")
         p.attrs += [("index_1", index(engine.SLEWS)), ("index_2", index(loads))]
+    t = lib.add("lu_table_template", "constraint_4x4", variable_1="constrained_pin_transition",
+                variable_2="related_pin_transition")
+    t.attrs += [("index_1", index(seq.CONSTRAINT_SLEWS)), ("index_2", index(seq.CONSTRAINT_SLEWS))]
+    t = lib.add("lu_table_template", "mpw_4", variable_1="constrained_pin_transition")
+    t.attrs += [("index_1", index(seq.CONSTRAINT_SLEWS))]
     lib.groups += cells
     return lib
 

@@ -186,7 +186,7 @@ def run(deck: str, netlist: Path, need: tuple[str, ...] = (), fresh: bool = Fals
         vals = json.loads(f.read_text())
     else:
         vals = sim.run(deck, f"char_{k}")
-        missing = [n for n in need if n not in vals]
+        missing = [n for n in need if n not in vals] + ["a full run (aborted)"] * ("_aborted" in vals)
         if missing:
             vals = {"_failed": f"ngspice measured no {', '.join(missing)} in "
                                f"{sim.SIM / 'runs' / ('char_' + k + '.cir')} (see its .log)"}

@@ -23,7 +23,7 @@ limits a step to some cells.
 | `make build` | `build/gds/<CELL>.gds` (top cell `<CELL>`), `build/swpecl.gds` |
 | `make views` | `lib/lef/swpecl.lef`, `lib/verilog/swpecl.v` |
 | `make drc lvs rules abut pex bench` | one sign-off step |
-| `make char` | `lib/liberty/swpecl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted netlists (resumable, cached in `build/char/`), lint, `reports/kit_inv1.md`, `reports/kit_compare.md`, datasheets |
+| `make char` | `lib/liberty/swpecl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted netlists (resumable, cached in `build/char/`), lint, `reports/kit_inv1.md`, `reports/kit_dff.md`, `reports/kit_compare.md`, datasheets |
 | `make datasheets` | `doc/datasheets/<CELL>.md` from the committed Liberty, pictures in `build/datasheets/` |
 | `make char_speed` | our characterizer next to CharLib (installed in `build/charlib_venv`), `reports/char_speed.md` |
 | `make picture` | `build/png/<CELL>.png` |
@@ -41,7 +41,7 @@ limits a step to some cells.
 | datasheet | `doc/datasheets/<CELL>.md` |
 | extracted netlist | `build/pex/<CELL>.spice` |
 | bench | `swpecl/bench.py`, judged in `swpecl/signoff/bench.py` |
-| sign-off results | `reports/signoff.md`, `reports/kit_compare.md`, `reports/kit_inv1.md`, `reports/char_speed.md` |
+| sign-off results | `reports/signoff.md`, `reports/kit_compare.md`, `reports/kit_inv1.md`, `reports/kit_dff.md`, `reports/char_speed.md` |
 | row template | `tech/row.py`, `tech/ROW_TEMPLATE.md`, `tech/swpecl_rules.drc` |
 
 ## Liberty
@@ -56,7 +56,9 @@ every output; power-management attributes come from the cell's spec (`Cell.liber
 written as they stand. `make test` checks that OpenSTA and Yosys read the files without a
 warning, lints them against the CDL (`python -m swpecl.char.lint`), re-simulates 3 points of 3
 cells per corner (2 %), and runs an OpenSTA SDF through the Verilog in Icarus.
-Sequential arcs (setup, hold, clock-to-Q) come with the first flip-flop and latch.
+Flip-flops get clock-to-Q, clear, setup, hold, recovery, removal and minimum pulse width
+(`swpecl/char/seq.py`); until our retention flops exist, these benches are proven on the kit's
+`sg13g2_dfrbp_1` against the kit's own Liberty (`reports/kit_dff.md`, `tests/test_seq.py`).
 
 ## Cells
 
