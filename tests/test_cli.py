@@ -38,3 +38,21 @@ def test_template_doc_check_exits_nonzero_on_a_difference(tmp_path):
     doc.write_text((ROOT / "tech" / "ROW_TEMPLATE.md").read_text().replace("| RAIL_W | 0.44 |", "| RAIL_W | 0.48 |"))
     p = run("swpecl.template_doc", str(doc))
     assert p.returncode == 1 and "RAIL_W" in p.stderr
+
+
+def test_unknown_corner_or_cell_stops_the_characterizer_and_keeps_the_liberty():
+    lib = ROOT / "lib" / "liberty" / "swpecl_typ_1p20V_25C.lib"
+    before = lib.read_text()
+    for args in (("swpecl.char", "--corner", "typ_9V"), ("swpecl.char.datasheet", "--no-images", "INV_X9")):
+        p = run(*args)
+        assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
+        assert args[-1] in p.stderr and "known" in p.stderr
+    assert lib.read_text() == before
+
+
+def test_lint_names_what_is_wrong_and_exits_nonzero(tmp_path):
+    bad = tmp_path / "bad.lib"
+    text = (ROOT / "lib" / "liberty" / "swpecl_typ_1p20V_25C.lib").read_text()
+    bad.write_text(text.replace('function : "!A"', 'function : "A"', 1))
+    p = run("swpecl.char.lint", str(bad))
+    assert p.returncode == 1 and "INV_X1: Y = 'A'" in p.stdout, p.stdout

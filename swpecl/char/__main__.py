@@ -2,6 +2,9 @@
 
     python -m swpecl.char [--corner NAME]... [--source extracted|schematic]
 
+The extracted netlists give lib/liberty/ (committed); the schematic ones give
+build/char/schematic/ (a comparison, never committed).
+
 Every table point is one ngspice deck; all decks of all corners run in one pool on JOBS
 processes, each result cached (build/char/cache), so a stopped run resumes and an unchanged
 cell costs nothing. The Liberty always holds every cell of the library.
@@ -13,7 +16,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
-from swpecl import ROOT
+from swpecl import BUILD, ROOT
 from swpecl.cells import CELLS, Cell
 from swpecl.char import engine, liberty, seq
 from swpecl.char.corners import CORNERS, Corner, get
@@ -31,8 +34,9 @@ PG_TYPE = {"VDD": "primary_power", "VSS": "primary_ground", "VPB": "nwell", "VNB
 BIAS = {"VDD": "VPB", "VSS": "VNB"}
 
 
-def lib_path(corner: Corner):
-    return LIB_DIR / f"swpecl_{corner.name}.lib"
+def lib_path(corner: Corner, source: str = "extracted"):
+    folder = LIB_DIR if source == "extracted" else BUILD / "char" / source
+    return folder / f"swpecl_{corner.name}.lib"
 
 
 def has_devices(cell: Cell) -> bool:
@@ -203,11 +207,15 @@ def main(argv: list[str]) -> int:
     work = [t for corner in corners for c in cells for t in tasks(c, corner, args.source)]
     print(f"char: {len(work)} decks, {len(cells)} cells, {len(corners)} corners, {jobs()} jobs",
           flush=True)
-    results = run_all(work)
-    for corner in corners:
-        groups = [cell_group(c, corner, args.source, areas[c.name], results) for c in cells]
+    try:
+        results = run_all(work)
+        libs = {corner: [cell_group(c, corner, args.source, areas[c.name], results) for c in cells]
+                for corner in corners}
+    except engine.MeasureError as e:     # earlier Liberty files stay as they were
+        die(f"{e}; the Liberty files were not rewritten")
+    for corner, groups in libs.items():
         lib = library(corner, groups, {engine.drive(c) for c in cells if engine.arcs(c)}, args.source)
-        out = lib_path(corner)
+        out = lib_path(corner, args.source)
         write_atomic(out, "/* swpecl Liberty: made by `make char` (python -m swpecl.char); "
                      "do not edit */\n" + liberty.write(lib) + "\n")
         print(f"  wrote {out.relative_to(ROOT)}", flush=True)
