@@ -92,7 +92,7 @@ def _supplies(cell: Cell, corner: Corner) -> str:
     return "".join(f"V{p} {p.lower()} 0 {corner.supplies[p]}\n" for p in cell.power)
 
 
-def _head(cell: Cell, corner: Corner, source: str, what: str) -> tuple[str, Path]:
+def deck_head(cell: Cell, corner: Corner, source: str, what: str) -> tuple[str, Path]:
     path, sub = sim.netlist(cell.name, source)
     head = (f"* {cell.name} ({source}) {what}\n"
             f"* {corner.name}: mos_{corner.mos}, {corner.temp} C, VDD {corner.vdd} V\n"
@@ -101,13 +101,13 @@ def _head(cell: Cell, corner: Corner, source: str, what: str) -> tuple[str, Path
     return head, path
 
 
-def _dut(cell: Cell, corner: Corner, source: str, conn: dict[str, str]) -> str:
+def dut_line(cell: Cell, corner: Corner, source: str, conn: dict[str, str]) -> str:
     path, sub = sim.netlist(cell.name, source)
     nodes = {p: p.lower() for p in cell.power} | conn
     return sim.instance("dut", path, sub, nodes) + "\n"
 
 
-def _energy(cell: Cell, tag: str, t_from: float, t_to: float) -> str:
+def energy_meas(cell: Cell, tag: str, t_from: float, t_to: float) -> str:
     return "".join(f"meas tran q_{p.lower()}_{tag} integ i(v{p.lower()}) from={t_from}n to={t_to}n\n"
                    for p in cell.power)
 
@@ -122,7 +122,7 @@ def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
     window = SETTLE[0] + SETTLE[1] * load / drive(cell)
     t1 = T0 + ramp + window
     t_end = t1 + ramp + window
-    head, path = _head(cell, corner, source, f"arc {arc.pin}->{arc.out}, slew {slew} ns, load {load} pF")
+    head, path = deck_head(cell, corner, source, f"arc {arc.pin}->{arc.out}, slew {slew} ns, load {load} pF")
     side = "".join(f"V{p} {p.lower()} 0 {v if val else 0}\n" for p, val in arc.side)
     conn = {p: p.lower() for p in cell.inputs} | {arc.pin: "in"} | {o: o.lower() for o in cell.outputs}
     conn[arc.out] = "out"
@@ -131,7 +131,7 @@ def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
     out_on_fall = "fall" if arc.positive else "rise"
     deck = (head + side
             + f"Vin in 0 PWL(0 0 {T0}n 0 {T0 + ramp}n {v} {t1}n {v} {t1 + ramp}n 0)\n"
-            + _dut(cell, corner, source, conn) + f"Cload out 0 {load}p\n"
+            + dut_line(cell, corner, source, conn) + f"Cload out 0 {load}p\n"
             # Gear: within 0.5 % of trapezoidal at a 20x finer step, and it stalls less
             # often where a slow ramp ends on a loaded output
             + ".option method=gear\n.control\n"
@@ -142,7 +142,7 @@ def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
             + f"meas tran t_fall trig v(out) val={hi} fall=1 targ v(out) val={lo} fall=1\n"
             + f"meas tran q_in_inrise integ i(vin) from={T0}n to={T0 + ramp}n\n"
             + f"meas tran q_in_infall integ i(vin) from={t1}n to={t1 + ramp}n\n"
-            + _energy(cell, "inrise", 0, t1) + _energy(cell, "infall", t1, t_end)
+            + energy_meas(cell, "inrise", 0, t1) + energy_meas(cell, "infall", t1, t_end)
             + f"meas tran v_in_hi find v(out) at={t1}n\n"
             + f"meas tran v_in_lo find v(out) at={t_end - 0.001}n\n"
             + ".endc\n.end\n")
@@ -152,11 +152,11 @@ def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
 def leakage_deck(cell: Cell, corner: Corner, state: tuple[tuple[str, int], ...],
                  source: str = "extracted") -> tuple[str, Path]:
     state = dict(state)
-    head, path = _head(cell, corner, source, f"leakage {state or 'static'}")
+    head, path = deck_head(cell, corner, source, f"leakage {state or 'static'}")
     v = corner.vdd
     ins = "".join(f"V{p} {p.lower()} 0 {v if val else 0}\n" for p, val in state.items())
     conn = {p: p.lower() for p in list(cell.inputs) + list(cell.outputs)}
-    deck = (head + ins + _dut(cell, corner, source, conn) + ".control\nop\n"
+    deck = (head + ins + dut_line(cell, corner, source, conn) + ".control\nop\n"
             + "".join(f"let i_{p.lower()} = i(v{p.lower()})\nprint i_{p.lower()}\n"
                       for p in cell.power if corner.supplies[p] > 0)
             + ".endc\n.end\n")

@@ -56,7 +56,7 @@ def pwl(v: float, start: int, edges: list[Edge]) -> str:
 
 
 class Flop:
-    """One flop at one corner, from one netlist source."""
+    """One flip-flop or latch at one corner, from one netlist source: its benches."""
 
     def __init__(self, cell: Cell, corner: Corner, source: str = "extracted"):
         self.cell, self.corner, self.source = cell, corner, source
@@ -75,12 +75,12 @@ class Flop:
         CONSTRAINT_TMAX), 3 % less on each further attempt (see engine.point_deck)."""
         tmax = (tmax or CONSTRAINT_TMAX) * 0.97 ** attempt
         waves = self._init(waves)
-        head, path = engine._head(self.cell, self.corner, self.source, what)
+        head, path = engine.deck_head(self.cell, self.corner, self.source, what)
         src = "".join(f"V{p} {p.lower()} 0 PWL({pwl(self.v, st, ed)})\n" for p, (st, ed) in waves.items())
         src += "".join(f"V{p} {p.lower()} 0 {self.v * val}\n" for p, val in self.held.items())
         conn = {p: p.lower() for p in list(self.cell.inputs) + list(self.cell.outputs)}
         caps = "".join(f"C{o} {o.lower()} 0 {c}p\n" for o, c in loads.items())
-        deck = (head + src + engine._dut(self.cell, self.corner, self.source, conn) + caps
+        deck = (head + src + engine.dut_line(self.cell, self.corner, self.source, conn) + caps
                 + ".option method=gear\n.control\n"
                 + f"tran {tmax / 2:.6g}n {t_end:.6g}n 0 {tmax:.6g}n\n" + meas + ".endc\n.end\n")
         return deck, path
@@ -130,8 +130,8 @@ class Flop:
                 f"meas tran t_fall trig v({o}) val={hi} {td} fall=1 targ v({o}) val={lo} {td} fall=1\n"
                 f"meas tran q_clk integ i(v{self.clk.lower()}) from={t1 - r / 2}n to={t1 + r / 2}n\n"
                 f"meas tran q_d integ i(v{self.d.lower()}) from={0.5 - D_RAMP / 2}n to={0.5 + D_RAMP / 2}n\n"
-                + engine._energy(self.cell, "first", t1 - r / 2, t_fall - r / 2)
-                + engine._energy(self.cell, "second", t2 - r / 2, t_end))
+                + engine.energy_meas(self.cell, "first", t1 - r / 2, t_fall - r / 2)
+                + engine.energy_meas(self.cell, "second", t2 - r / 2, t_end))
         m = self._run(("d_first", "d_second", "t_rise", "t_fall"), waves, {out: load}, t_end,
                       meas, f"{self.clk}->{out}, slew {slew} ns, load {load} pF", min(r / 50, engine.TMAX))
         e = {tag: sum((-1 if self.corner.supplies[p] > 0 else 1) * m[f"q_{p.lower()}_{tag}"]
