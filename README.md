@@ -56,9 +56,10 @@ every output; power-management attributes come from the cell's spec (`Cell.liber
 written as they stand. `make test` checks that OpenSTA and Yosys read the files without a
 warning, lints them against the CDL (`python -m swpecl.char.lint`), re-simulates 3 points of 3
 cells per corner (2 %), and runs an OpenSTA SDF through the Verilog in Icarus.
-Flip-flops get clock-to-Q, clear, setup, hold, recovery, removal and minimum pulse width
-(`swpecl/char/seq.py`); until our retention flops exist, these benches are proven on the kit's
-`sg13g2_dfrbp_1` against the kit's own Liberty (`reports/kit_dff.md`, `tests/test_seq.py`).
+Flip-flops and latches get clock- (enable-) to-Q, clear, transparent D-to-Q, setup, hold,
+recovery, removal and minimum pulse width (`swpecl/char/seq.py`); until our retention cells
+exist, these benches are proven on the kit's `sg13g2_dfrbp_1` and `sg13g2_dlhq_1` against the
+kit's own Liberty (`reports/kit_dff.md`, `tests/test_seq.py`).
 
 ## Cells
 
