@@ -1,9 +1,10 @@
 """Table points as ngspice decks: one deck a (arc, input slew, load), one a leakage state.
 
 Waveform (stated in every Liberty header): the input is a linear ramp whose 20-80 % time is the
-table's slew (0-100 % = slew / 0.6); delay is 50 % in to 50 % out; transition is 20-80 %. Input capacitance is the charge the
-input takes while it ramps (0-100 %) over VDD: the charge the driving stage sees while it
-switches, Miller charge included as far as the output moves within the ramp.
+table's slew (0-100 % = slew / 0.6); delay is 50 % in to 50 % out; transition is 20-80 %.
+Input capacitance is the charge the input takes while it ramps (0-100 %) over VDD: the charge
+the driving stage sees while it switches, Miller charge included as far as the output moves
+within the ramp.
 Internal energy of an edge is the mean of the charge the power pins deliver and the charge the
 ground pins take over that edge, times VDD, less the 1/2 C V^2 that OpenSTA adds per
 transition as switching power. Rise and fall then split the cell's own energy evenly, as the
@@ -237,7 +238,8 @@ def point(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
     }
 
 
-def leakage(cell: Cell, corner: Corner, state: tuple[tuple[str, int], ...], source: str = "extracted") -> float:
+def leakage(cell: Cell, corner: Corner, state: tuple[tuple[str, int], ...],
+            source: str = "extracted") -> float:
     """Leakage power in pW: every power supply's current times its voltage."""
     deck, path = leakage_deck(cell, corner, state, source)
     pw = [p for p in cell.power if corner.supplies[p] > 0]

@@ -62,6 +62,8 @@ def main(argv: list[str]) -> int:
     kit_cap = liberty.read(KIT_LIB).one("cell", KIT_INV.name).one("pin", "A")
     mine = ours()
     caps = [(m["rise_capacitance"] + m["fall_capacitance"]) / 2 for m in mine.values()]
+    lo, hi = kit_cap.attr("rise_capacitance_range")
+    kit_range = f"{lo * 1e3:.2f}-{hi * 1e3:.2f}"
     summary = "\n".join(
         f"| {t} | {sum(abs(e) for e in err[t].values()) / 49 * 100:.1f} | "
         f"{max(err[t].values(), key=abs) * 100:+.1f} |" for t in TABLES)
@@ -78,7 +80,7 @@ Error = (ours - kit) / kit, in %.
 {summary}
 
 Input capacitance: ours {sum(caps) / len(caps) * 1e3:.2f} fF (range {min(caps) * 1e3:.2f}-{max(caps) * 1e3:.2f}),
-kit {float(kit_cap.attr("capacitance")) * 1e3:.2f} fF (rise range {kit_cap.attr("rise_capacitance_range")[0] * 1e3:.2f}-{kit_cap.attr("rise_capacitance_range")[1] * 1e3:.2f}).
+kit {float(kit_cap.attr("capacitance")) * 1e3:.2f} fF (rise range {kit_range}).
 
 ## cell_rise, error % a point
 

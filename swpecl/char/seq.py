@@ -327,13 +327,12 @@ class Flop:
         return -sum(self.corner.supplies[p] * m[f"i_{p.lower()}"] for p in pw) * 1e12
 
 
-def _map(fn, items):
+def _map(fn, items, label: str):
     """fn over items on JOBS threads (each an ngspice process at a time), one progress line."""
     items = list(items)
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         out = list(pool.map(lambda a: fn(*a), items))
-    name = getattr(fn, "__name__", "arc")
-    print(f"  {name}: {len(items)} {'point' if len(items) == 1 else 'points'} done", flush=True)
+    print(f"  {label}: {len(items)} {'point' if len(items) == 1 else 'points'} done", flush=True)
     return out
 
 
@@ -357,11 +356,12 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
                               "constraint_4x4")
     related = {"related_power_pin": "VDD", "related_ground_pin": "VSS"}
     states = [(d, s) for d in (0, 1) for s in (0, 1)]
-    leaks = _map(f.leakage, states)
+    leaks = _map(f.leakage, states, f"{cell.name} leakage")
     g.set("cell_leakage_power", sum(leaks) / len(leaks))
     qn = next((o for o, pos in f.q.items() if not pos), None)
     for (d, s), v in zip(states, leaks):
-        w = [f"!{f.clk}", f.d if d else f"!{f.d}"] + ([f.clr if not f.clr_on else f"!{f.clr}"] if f.clr else [])
+        w = [f"!{f.clk}", f.d if d else f"!{f.d}"]
+        w += [f.clr if not f.clr_on else f"!{f.clr}"] if f.clr else []
         w += [f"{f._q_out()}" if s else f"!{f._q_out()}"] + ([f"!{qn}" if s else qn] if qn else [])
         g.add("leakage_power", value=v, when="&".join(w))
     if f.latch:
@@ -373,10 +373,11 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
     # clock pin
     ck = g.add("pin", f.clk, direction="input", clock=True, **related)
     mpw = ck.add("timing", related_pin=f.clk, timing_type="min_pulse_width")
-    _table(mpw, "rise_constraint", "mpw_4", cslews, None, [_map(f.min_pulse, [(f.clk, True, s) for s in cslews])])
+    _table(mpw, "rise_constraint", "mpw_4", cslews, None,
+           [_map(f.min_pulse, [(f.clk, True, s) for s in cslews], f"{cell.name} {f.clk} high pulse")])
     if not f.latch:     # a latch's low enable pulse sets nothing
         _table(mpw, "fall_constraint", "mpw_4", cslews, None,
-               [_map(f.min_pulse, [(f.clk, False, s) for s in cslews])])
+               [_map(f.min_pulse, [(f.clk, False, s) for s in cslews], f"{cell.name} {f.clk} low pulse")])
     # data pin: setup and hold, rise (D rising) and fall constraints, 4 x 4
     dp = g.add("pin", f.d, direction="input", **related)
     grid = [(i, j) for i in cslews for j in cslews]
@@ -385,18 +386,18 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
     for kind, fn in checks:
         t = dp.add("timing", related_pin=f.clk, timing_type=kind)
         for name, level in (("rise_constraint", 1), ("fall_constraint", 0)):
-            vals = _map(fn, [(level, a, b) for a, b in grid])
+            vals = _map(fn, [(level, a, b) for a, b in grid], f"{cell.name} {kind} {name}")
             _table(t, name, c_tmpl, cslews, cslews, _square(vals))
     if f.clr:
         cp = g.add("pin", f.clr, direction="input", **related)
         release = "rise_constraint" if not f.clr_on else "fall_constraint"
         for kind, fn in (("recovery_rising", f.setup), ("removal_rising", f.hold)):
             t = cp.add("timing", related_pin=f.clk, timing_type=kind)
-            vals = _map(fn, [(f.clr, 1, a, b) for a, b in grid])
+            vals = _map(fn, [(f.clr, 1, a, b) for a, b in grid], f"{cell.name} {kind}")
             _table(t, release, c_tmpl, cslews, cslews, _square(vals))
         t = cp.add("timing", related_pin=f.clr, timing_type="min_pulse_width")
         _table(t, "fall_constraint" if not f.clr_on else "rise_constraint", "mpw_4", cslews, None,
-               [_map(f.min_pulse, [(f.clr, False, s) for s in cslews])])
+               [_map(f.min_pulse, [(f.clr, False, s) for s in cslews], f"{cell.name} {f.clr} pulse")])
     for pin in cell.seq.get("hold", {}):
         g.add("pin", pin, direction="input", **related)
     # outputs
@@ -405,7 +406,7 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
         po = g.add("pin", out, direction="output", function=func, **related)
         po.set("power_down_function", "!VDD + VSS")
         po.set("max_capacitance", loads[-1]).set("min_capacitance", loads[0])
-        pts = _map(f.clk_to_q, [(out, s, c) for s in slews for c in loads])
+        pts = _map(f.clk_to_q, [(out, s, c) for s in slews for c in loads], f"{cell.name} {f.clk}->{out}")
         clk_caps += [p["clock_capacitance"] for p in pts]
         d_caps += [p["data_capacitance"] for p in pts]
         rows = lambda k: [[pts[i * len(loads) + j][k] for j in range(len(loads))]  # noqa: E731
@@ -419,14 +420,15 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
         if f.latch:         # transparent: D to Q with the enable held open
             arc = engine.Arc(f.d, out, f.q[out], ((f.clk, 1),) + tuple(f.held.items()))
             dpts = _map(lambda s_, c_: engine.point(cell, arc, f.corner, s_, c_, f.source),
-                        [(s_, c_) for s_ in slews for c_ in loads])
+                        [(s_, c_) for s_ in slews for c_ in loads], f"{cell.name} {f.d}->{out}")
             t = po.add("timing", related_pin=f.d,
                        timing_sense="positive_unate" if f.q[out] else "negative_unate")
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 _table(t, k, d_tmpl, slews, loads,
                        [[dpts[i * len(loads) + j][k] for j in range(len(loads))] for i in range(len(slews))])
         if f.clr:
-            cpts = _map(f.clear_to_q, [(out, s, c) for s in slews for c in loads])
+            cpts = _map(f.clear_to_q, [(out, s, c) for s in slews for c in loads],
+                        f"{cell.name} {f.clr}->{out}")
             clr_caps += [p["clear_capacitance"] for p in cpts]
             edge = "fall" if f.q[out] else "rise"
             t = po.add("timing", related_pin=f.clr, timing_type="clear" if f.q[out] else "preset",
