@@ -64,10 +64,7 @@ def test_opensta_times_setup_and_hold_from_it(small_lib):
 
 
 def _table(cell, pin, related, ttype, name):
-    for t in cell.one("pin", pin).sub("timing"):
-        if t.attr("related_pin") == related and (t.attr("timing_type") or "combinational") == ttype:
-            return t.one(name)
-    raise KeyError((cell.name, pin, related, ttype, name))
+    return liberty.timing_tables(cell)[(pin, related, ttype, name)]
 
 
 DFF, LATCH = kit_dff.KIT_DFF.name, kit_dff.KIT_LATCH.name

@@ -159,7 +159,7 @@ def leakage_deck(cell: Cell, corner: Corner, state: tuple[tuple[str, int], ...],
     conn = {p: p.lower() for p in list(cell.inputs) + list(cell.outputs)}
     deck = (head + ins + dut_line(cell, corner, source, conn) + ".control\nop\n"
             + "".join(f"let i_{p.lower()} = i(v{p.lower()})\nprint i_{p.lower()}\n"
-                      for p in cell.power if corner.supplies[p] > 0)
+                      for p in powered(cell, corner))
             + ".endc\n.end\n")
     return deck, path
 
@@ -220,10 +220,7 @@ def point(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
             raise MeasureError(f"{cell.name} {arc.pin}->{arc.out} at {slew} ns, {load} pF: output "
                                f"{m[name]:.3f} V at the end of its window, not {want:.2f} V; "
                                "lengthen SETTLE in swpecl/char/engine.py")
-    # charge in through the power pins (i < 0 leaves a source) and out through the grounds
-    e = {tag: sum((-1 if corner.supplies[p] > 0 else 1) * m[f"q_{p.lower()}_{tag}"]
-                  for p in cell.power) / 2 * v * 1e12 - load * v * v / 2   # pJ
-         for tag in ("inrise", "infall")}
+    e = {tag: internal_energy(cell, corner, m, tag, load) for tag in ("inrise", "infall")}
     out_rise_tag = "inrise" if arc.positive else "infall"
     out_fall_tag = "infall" if arc.positive else "inrise"
     return {
@@ -238,10 +235,26 @@ def point(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
     }
 
 
+def internal_energy(cell: Cell, corner: Corner, m: dict[str, float], tag: str, load: float) -> float:
+    """pJ of an edge from energy_meas charges: the mean of the charge in through the power pins
+    (i < 0 leaves a source) and out through the grounds, times VDD, less 1/2 C V^2 of the load."""
+    v = corner.vdd
+    q = sum((-1 if corner.supplies[p] > 0 else 1) * m[f"q_{p.lower()}_{tag}"] for p in cell.power)
+    return q / 2 * v * 1e12 - load * v * v / 2
+
+
+def powered(cell: Cell, corner: Corner) -> list[str]:
+    return [p for p in cell.power if corner.supplies[p] > 0]
+
+
+def leakage_power(cell: Cell, corner: Corner, m: dict[str, float]) -> float:
+    """pW: every power supply's measured current i_<pin> times its voltage."""
+    return -sum(corner.supplies[p] * m[f"i_{p.lower()}"] for p in powered(cell, corner)) * 1e12
+
+
 def leakage(cell: Cell, corner: Corner, state: tuple[tuple[str, int], ...],
             source: str = "extracted") -> float:
-    """Leakage power in pW: every power supply's current times its voltage."""
+    """Leakage power in pW of a combinational cell in an input state (operating point)."""
     deck, path = leakage_deck(cell, corner, state, source)
-    pw = [p for p in cell.power if corner.supplies[p] > 0]
-    m = run(deck, path, tuple(f"i_{p.lower()}" for p in pw))
-    return -sum(corner.supplies[p] * m[f"i_{p.lower()}"] for p in pw) * 1e12
+    m = run(deck, path, tuple(f"i_{p.lower()}" for p in powered(cell, corner)))
+    return leakage_power(cell, corner, m)

@@ -45,16 +45,10 @@ def characterize(cells=(KIT_DFF, KIT_LATCH), slews=engine.SLEWS, loads=None,
     return library(CORNER, groups, {1}, "kit schematic")
 
 
-def arcs(cell: Group) -> dict[tuple[str, str, str, str], Group]:
-    """(pin, related pin, timing_type, table) -> table group, of every timing arc."""
-    return {(p.name, t.attr("related_pin"), t.attr("timing_type") or "combinational", tab.kind): tab
-            for p in cell.sub("pin") for t in p.sub("timing") for tab in t.groups}
-
-
 def compare(ours: Group, kit: Group) -> list[tuple[tuple, float, float, int]]:
     """Per table: (key, mean |error|, worst error, points) for every table both have: delays
     and transitions in % of the kit's value, constraints (offsets that cross zero) in ps."""
-    mine, theirs = arcs(ours), arcs(kit)
+    mine, theirs = liberty.timing_tables(ours), liberty.timing_tables(kit)
     rows = []
     for k in sorted(mine.keys() & theirs.keys()):
         _, _, a = liberty.table(mine[k])

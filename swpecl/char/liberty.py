@@ -184,3 +184,10 @@ def table(g: Group) -> tuple[list[float], list[float], list[list[float]]]:
     i2 = nums(g.attr("index_2")[0]) if g.attr("index_2") else []
     vals = [nums(r) for r in g.attr("values")]
     return i1, i2, vals
+
+
+def timing_tables(cell: Group) -> dict[tuple[str, str, str, str], Group]:
+    """(pin, related pin, timing_type, table kind) -> table group, of every timing arc of a cell
+    (a timing group without timing_type is combinational)."""
+    return {(p.name, t.attr("related_pin"), t.attr("timing_type") or "combinational", tab.kind): tab
+            for p in cell.sub("pin") for t in p.sub("timing") for tab in t.groups}

@@ -134,8 +134,7 @@ class Flop:
                 + engine.energy_meas(self.cell, "second", t2 - r / 2, t_end))
         m = self._run(("d_first", "d_second", "t_rise", "t_fall"), waves, {out: load}, t_end,
                       meas, f"{self.clk}->{out}, slew {slew} ns, load {load} pF", min(r / 50, engine.TMAX))
-        e = {tag: sum((-1 if self.corner.supplies[p] > 0 else 1) * m[f"q_{p.lower()}_{tag}"]
-                      for p in self.cell.power) / 2 * self.v * 1e12 - load * self.v ** 2 / 2
+        e = {tag: engine.internal_energy(self.cell, self.corner, m, tag, load)
              for tag in ("first", "second")}
         rise_tag, fall_tag = ("first", "second") if self.q[out] else ("second", "first")
         return {"cell_rise": m[f"d_{rise_tag}"] * 1e9, "cell_fall": m[f"d_{fall_tag}"] * 1e9,
@@ -314,7 +313,7 @@ class Flop:
         waves = {self.clk: (0, [Edge(0.6, 1, D_SLEW), Edge(0.9, 0, D_SLEW)]),
                  self.d: (state, [Edge(1.2, d, D_SLEW)] if d != state else [])}
         waves |= self._reset_waves(0.3)
-        pw = [p for p in self.cell.power if self.corner.supplies[p] > 0]
+        pw = engine.powered(self.cell, self.corner)
         at = (0.5 * LEAK_END, 0.9 * LEAK_END)
         meas = "".join(f"meas tran i_{p.lower()} avg i(v{p.lower()}) from={at[0]}n to={at[1]}n\n" for p in pw)
         meas += f"meas tran qend find v({q.lower()}) at={at[1]}n\n"
@@ -324,7 +323,7 @@ class Flop:
         m = engine.run(deck, path, tuple(f"i_{p.lower()}" for p in pw) + ("qend",))
         if abs(m["qend"] - state * self.v) > GLITCH * self.v:
             raise engine.MeasureError(f"{self.cell.name}: leakage bench did not hold state {state}")
-        return -sum(self.corner.supplies[p] * m[f"i_{p.lower()}"] for p in pw) * 1e12
+        return engine.leakage_power(self.cell, self.corner, m)
 
 
 def _map(fn, items, label: str):
