@@ -169,11 +169,6 @@ def key(deck: str, netlist: Path) -> str:
     return hashlib.sha256((deck + netlist.read_text()).encode()).hexdigest()[:24]
 
 
-def cached(deck: str, netlist: Path) -> dict[str, float] | None:
-    f = CACHE / f"{key(deck, netlist)}.json"
-    return json.loads(f.read_text()) if f.exists() else None
-
-
 class MeasureError(RuntimeError):
     """ngspice ran but did not make every measurement a deck needs."""
 
