@@ -122,14 +122,19 @@ class Device:
 # --- the row frame: boundary, rails, tie rings, wells -------------------------------
 
 
-def frame(c: gf.Component, width: float, *, devices: bool = True, tie_rails: bool = False,
-          solid: bool = False) -> None:
+def frame(c: gf.Component, width: float, *, devices: bool = True, solid: bool = False,
+          rail_ties: tuple[str, ...] = (), tied: tuple[str, ...] = (),
+          ribs: tuple[float, ...] = ()) -> None:
     """Boundary, Metal1 rails, both tie rings with contacts and Metal1, NWell, pSD.
 
     devices: the cell has MOS inside the rings (pSD over the PMOS area, a pSD hole over
         the NMOS area); without, pSD covers the whole NMOS half.
-    tie_rails: contact the rail legs, tying the rings to VDD and VSS (TAP only; no VPB/VNB pins).
     solid: fill the inside of both rings with tie Activ (cells too narrow for a hole).
+    rail_ties: rings contacted to their own rail ("VNB" to VSS, "VPB" to VDD): TAP, and cells
+        that tie a switched row's bodies.
+    tied: rings the cell ties to another supply itself; a ring in neither list is a body pin.
+    ribs: x of extra legs across both rings, drawn as the edge legs are: a wide cell needs
+        them every RIB_PITCH, or its uncontacted rail legs reach too far from a contact (LU.d).
     """
     W, H, hw = width, T.ROW_H, T.RING_W / 2
     c.shapes(c.kcl.layer(*BOUNDARY)).insert(kdb.Box(0, 0, nm(W), nm(H)))
@@ -143,7 +148,7 @@ def frame(c: gf.Component, width: float, *, devices: bool = True, tie_rails: boo
             continue
         rect(c, "Activdrawing", -hw, ylo - hw, W + hw, ylo + hw)
         rect(c, "Activdrawing", -hw, yhi - hw, W + hw, yhi + hw)
-        for x in (0.0, W):
+        for x in (0.0, *ribs, W):
             rect(c, "Activdrawing", x - hw, ylo - hw, x + hw, yhi + hw)
 
     # pSD over the ptap ring (solid over the NMOS half when no NMOS can sit there)
@@ -153,10 +158,12 @@ def frame(c: gf.Component, width: float, *, devices: bool = True, tie_rails: boo
     else:
         rect(c, "pSDdrawing", -o, -o, W + o, o)
         rect(c, "pSDdrawing", -o, T.PTAP_MID_Y - o, W + o, T.PTAP_MID_Y + o)
-        for x in (0.0, W):
+        for x in (0.0, *ribs, W):
             rect(c, "pSDdrawing", x - o, -o, x + o, T.PTAP_MID_Y + o)
-    if devices:
-        rect(c, "pSDdrawing", T.PSD_X_IN, T.PSD_PMOS_Y[0], W - T.PSD_X_IN, T.PSD_PMOS_Y[1])
+    if devices:      # pSD over the PMOS, clear of the ntap legs
+        legs = (0.0, *ribs, W)
+        for a, b in zip(legs, legs[1:]):
+            rect(c, "pSDdrawing", a + T.PSD_X_IN, T.PSD_PMOS_Y[0], b - T.PSD_X_IN, T.PSD_PMOS_Y[1])
     rect(c, "NWelldrawing", -T.NWELL_X_OVER, T.NWELL_Y0, W + T.NWELL_X_OVER, T.nwell_y1())
 
     # mid-leg contacts with Metal1 islands
@@ -168,17 +175,19 @@ def frame(c: gf.Component, width: float, *, devices: bool = True, tie_rails: boo
     # edge-leg contacts under a Metal1 strip that stops short of the rails
     ys_n, ys_p = T.edge_cont_ys()
     e = T.EDGE_M1_W / 2
-    for x in (0.0, W):
+    for x in (0.0, *ribs, W):
         for y in ys_n[:-1] + ys_p[1:]:
             cont(c, x, y)
         rect(c, "Metal1drawing", x - e, T.PIN_Y[0], x + e, T.PTAP_MID_Y)
         rect(c, "Metal1drawing", x - e, T.NTAP_MID_Y, x + e, T.PIN_Y[1])
-    if tie_rails:     # the body is the rail: no body pins
-        for y in (0.0, H):
+    for ring, y in (("VNB", 0.0), ("VPB", H)):
+        if ring in rail_ties:        # the body is the rail: contacts under it
             for k in range(round(W / T.SITE_W)):
                 cont(c, (k + 0.5) * T.SITE_W, y)
-    else:             # body pins: the left edge strips, clipped to the cell
+    # body pins of the rings left free: the left edge strips, clipped to the cell
+    if "VNB" not in rail_ties + tied:
         pin(c, "VNB", "Metal1", 0, T.PIN_Y[0], e, T.PTAP_MID_Y)
+    if "VPB" not in rail_ties + tied:
         pin(c, "VPB", "Metal1", 0, T.NTAP_MID_Y, e, T.PIN_Y[1])
 
 

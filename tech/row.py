@@ -70,6 +70,29 @@ PSD_RING_OVER = R.PSD_C1                                # pSD enclosure of the p
 PIN_W = R.V1_A + 2 * R.V1_C                       # 0.21: a Via1 fits across a pin bar
 CROSS_HALF = SITE_W - ISLAND_W / 2 - R.M1_B        # 0.17: crossings lie in 0.48(2k+1) +- this
 
+# --- gate-matrix cells (swpecl/matrix.py): multi-stage cells on a column grid ------------
+# Columns at x = SITE_W * c: even c hold S/D contacts, odd c a gate (or a Metal1 bar), one
+# finger per 2 SITE_W, so each gate has its own contacted pad at the rail side and a maze
+# router on Metal1/Metal2 reaches every terminal alone. Devices sit between the pad and
+# the router row next to the mid leg; every figure below follows from the kit rules.
+GM_V1_M1 = (R.V1_A + 2 * R.V1_C1, R.V1_A + 2 * R.V1_C)    # (0.29, 0.21): Metal1 of a Via1
+GM_V1_M2 = (R.M2_A, R.V1_A + 2 * R.V1_C1)                 # (0.2, 0.29): Metal2, long along the wire
+GM_LANDING = (0.28, 0.33)    # Metal1 over a gate-pad contact: M1.d alone, M1.b to the next rows
+GM_WN, GM_WP = 0.48, 0.80    # one contact under GM_STUB_N_TOP; two over GM_STUB_P_BOT
+GM_N_ACTIV = (N_PAD_CONT_Y + R.CNT_A / 2 + R.CNT_E, N_PAD_CONT_Y + R.CNT_A / 2 + R.CNT_E + GM_WN)
+GM_P_ACTIV = (ROW_H - GM_N_ACTIV[0] - GM_WP, ROW_H - GM_N_ACTIV[0])
+GM_N_ACTIV_HV = (RING_W / 2 + R.TGO_B + R.TGO_C, PTAP_MID_Y - RING_W / 2 - R.TGO_B - R.TGO_C)
+GM_P_ACTIV_HV = (NTAP_MID_Y + RING_W / 2 + R.TGO_B + R.TGO_C, ROW_H - RING_W / 2 - R.TGO_B - R.TGO_C)
+GM_ROW_N = PTAP_MID_Y - ISLAND_H / 2 - R.M1_B - GM_V1_M1[1] / 2       # 1.505: Metal1 row above the NMOS
+GM_ROW_P = NTAP_MID_Y + ISLAND_H / 2 + R.M1_B + GM_V1_M1[1] / 2       # 3.215: Metal1 row below the PMOS
+GM_ROWS = (PIN_Y[0] + GM_V1_M1[1] / 2, (GM_N_ACTIV[0] + GM_N_ACTIV[1]) / 2, GM_ROW_N,
+           2.02, 2.6, GM_ROW_P, (GM_P_ACTIV[0] + GM_P_ACTIV[1]) / 2, PIN_Y[1] - GM_V1_M1[1] / 2)
+GM_STUB_N_TOP = GM_ROW_N - GM_V1_M1[1] / 2 - R.M1_B    # 1.22: S/D Metal1 keeps clear of row N
+GM_STUB_P_BOT = GM_ROW_P + GM_V1_M1[1] / 2 + R.M1_B    # 3.5
+# Rail legs carry no contact, so a wide cell needs ribs (legs like the edge legs) at most this
+# far apart: the kit measures LU.d/LU.d1 (6 um) along the tie Activ from the nearest contact.
+RIB_PITCH = 9.6
+
 # --- derived -------------------------------------------------------------------------
 
 

@@ -19,5 +19,6 @@ def filler(sites: int = 1, tap: bool = False) -> gf.Component:
         raise ValueError(f"filler: sites={sites}; a filler is at least one site wide")
     c = gf.Component()
     width = round(sites * T.SITE_W, 3)
-    L.frame(c, width, devices=False, tie_rails=tap, solid=width - T.RING_W < R.ACT_B)
+    L.frame(c, width, devices=False, solid=width - T.RING_W < R.ACT_B,
+            rail_ties=("VNB", "VPB") if tap else ())
     return c

@@ -105,6 +105,35 @@ TAP) covers its whole NMOS half with pSD, so a lone filler meets pSD.k.
 
 Devices are the kit's `nmos`/`pmos` PCells (ihp-gdsfactory), one finger pitch 0.51.
 
+## Gate-matrix cells (multi-stage cells: swpecl/matrix.py)
+
+The power-management cells have too many stages for one input bar a stage. They are drawn on a
+column grid instead: S/D contacts at even columns x = 0.96 k, one gate finger at each odd column
+between them (or none: a break, where the Activ ends and the column is free), so every gate has
+its own contacted poly pad at the rail side, below the NMOS (above the PMOS). A maze router
+joins the terminals on Metal1 and Metal2 with Via1 on the rows GM_ROWS; Metal1 crosses the mid
+legs only at odd columns (between the islands). Signal pins are Metal1 bars on odd columns across
+the cell, as everywhere. VDDAO reaches its strap by Via2 on row 2.6; VDDH by Via2 on a Metal2
+row over the VDD rail; VSSAO is a Metal2 pin bar.
+
+| name | value | meaning |
+|---|---|---|
+| GM_WN | 0.48 | NMOS width: one contact a column, below the router row |
+| GM_WP | 0.8 | PMOS width: two contacts a column |
+| GM_N_ACTIV | 0.75, 1.23 | NMOS Activ (gate-pad contact + Cnt.e below it) |
+| GM_P_ACTIV | 3.49, 4.29 | PMOS Activ, the mirror |
+| GM_N_ACTIV_HV | 0.76, 1.21 | HV NMOS Activ: ThickGateOx 0.34 over the gate ends (TGO.c), 0.27 clear of the rings (TGO.b) |
+| GM_P_ACTIV_HV | 3.51, 4.28 | HV PMOS Activ, the same |
+| GM_ROW_N | 1.505 | router row above the NMOS: a Via1 pad keeps M1.b to the ptap islands |
+| GM_ROW_P | 3.215 | router row below the PMOS |
+| GM_ROWS | 0.505, 0.99, 1.505, 2.02, 2.6, 3.215, 3.89, 4.535 | router rows: N pad, N device, N row, two mid rows (Metal1 only at odd columns), P row, P device, P pad |
+| GM_STUB_N_TOP | 1.22 | S/D Metal1 of the NMOS stops here (M1.b to a via on GM_ROW_N) |
+| GM_STUB_P_BOT | 3.5 | S/D Metal1 of the PMOS starts here |
+| GM_LANDING | 0.28, 0.33 | Metal1 over a gate-pad contact (M1.d alone; M1.b to the device row) |
+| GM_V1_M1 | 0.29, 0.21 | Metal1 of a Via1: endcaps (V1.c1) in x |
+| GM_V1_M2 | 0.2, 0.29 | Metal2 of a Via1 or Via2, long along its wire (M2.c1): two such pads may not face each other at 0.48 |
+| RIB_PITCH | 9.6 | a cell wider than this gets ribs: legs across both rings as at the cell edges, with contacts, so no uncontacted rail leg is farther than the kit's 6 um (LU.d, LU.d1) from a contact |
+
 ## Cross-section (y, um)
 
 ```
