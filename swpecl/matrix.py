@@ -566,7 +566,8 @@ def draw_ties(c: gf.Component, pl: Plan) -> None:
         via_stack(c, x, island_y, 1, {"y"})
         if supply == "VDDAO":
             via_stack(c, x, T.GM_ROWS[MID_P], 2, {"y"})
-            a = R.M2_D / (island_y + T.GM_V1_M2[1] / 2 - (T.GM_ROWS[MID_P] - T.GM_V1_M2[1] / 2))
+            h = island_y - T.GM_ROWS[MID_P] + T.GM_V1_M2[1]
+            a = math.ceil(R.M2_D / h / (2 * T.GRID)) * 2 * T.GRID      # M2.d, on the grid
             L.rect(c, "Metal2drawing", x - a / 2, T.GM_ROWS[MID_P] - T.GM_V1_M2[1] / 2,
                    x + a / 2, island_y + T.GM_V1_M2[1] / 2)
         elif supply == "VSSAO":

@@ -35,12 +35,19 @@ def netlist(cell: str, source: str) -> tuple[Path, str]:
     if source == "schematic":
         cdl = ROOT / "cdl" / f"{cell}.cdl"
         out = SIM / "sch" / f"{cell}.spice"
-        lines = [("X" + ln) if ln[:1].upper() == "M" else ln for ln in cdl.read_text().splitlines()]
+        lines = [("X" + ln) if ln[:1].upper() == "M" or is_poly_res(ln) else ln
+                 for ln in cdl.read_text().splitlines()]
         write_atomic(out, "\n".join(lines) + "\n")
         return out, cell
     if source == "kit":
         return KIT_SPICE, cell
     raise ValueError(f"netlist source {source!r}: use schematic, extracted, kit or a .spice file")
+
+
+def is_poly_res(line: str) -> bool:
+    """A CDL line `R<name> a b sub rppd|rsil|rhigh ...`: the kit models it as a subcircuit."""
+    f = line.split()
+    return line[:1].upper() == "R" and len(f) > 4 and f[4].lower() in ("rppd", "rsil", "rhigh")
 
 
 def ports(path: Path, name: str) -> list[str]:
