@@ -20,6 +20,8 @@ class Cell:
     kit_equivalent: str = ""     # the sg13g2_stdcell cell it is compared with
     description: str = ""
     supplies: tuple[str, ...] = ()   # power and ground pins, when not the row's four
+    # the supply pair the signal pins are related to (Liberty related_*_pin, power_down_function)
+    domain: tuple[str, str] = ("VDD", "VSS")
     # Liberty attributes beyond the measured ones, kept as written (power-management hook):
     # {"cell": {attr: value}, "pg_pin": {pin: {...}}, "pin": {pin: {...}}}
     liberty: dict = field(default_factory=dict, hash=False)
@@ -37,6 +39,15 @@ class Cell:
         if self.supplies:
             return self.supplies
         return ("VDD", "VSS") if self.lef_class == "CORE WELLTAP" else ("VDD", "VSS", "VPB", "VNB")
+
+    @property
+    def related_pins(self) -> dict[str, str]:
+        return {"related_power_pin": self.domain[0], "related_ground_pin": self.domain[1]}
+
+    @property
+    def power_down(self) -> str:
+        """Liberty power_down_function of an output: off when its domain's supply is down."""
+        return f"!{self.domain[0]} + {self.domain[1]}"
 
     @property
     def is_logic(self) -> bool:

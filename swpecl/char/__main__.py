@@ -30,7 +30,7 @@ LIB_DIR = ROOT / "lib" / "liberty"
 LEF = ROOT / "lib" / "lef" / "swpecl.lef"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PG_TYPE = {"VDD": "primary_power", "VSS": "primary_ground", "VPB": "nwell", "VNB": "pwell",
-           "VDDAO": "backup_power", "VDDH": "primary_power"}
+           "VDDAO": "backup_power", "VDDH": "primary_power", "VSSAO": "primary_ground"}
 BIAS = {"VDD": "VPB", "VSS": "VNB"}
 
 
@@ -98,7 +98,7 @@ def cell_group(cell: Cell, corner: Corner, source: str, area: float,
     if len(leaks) > 1:
         for w, v in leaks:
             g.add("leakage_power", value=v, when=w)
-    related = {"related_power_pin": "VDD", "related_ground_pin": "VSS"}
+    related = cell.related_pins
     arcs = engine.arcs(cell)
     for pin in cell.inputs:
         pts = [results[("point", (cell, a, corner, s, c, source))]
@@ -114,7 +114,7 @@ def cell_group(cell: Cell, corner: Corner, source: str, area: float,
     loads = engine.loads(cell)
     for out, func in cell.outputs.items():
         po = g.add("pin", out, direction="output", function=func, **related)
-        po.set("power_down_function", "!VDD + VSS")
+        po.set("power_down_function", cell.power_down)
         if not arcs:
             continue
         po.set("max_capacitance", loads[-1]).set("min_capacitance", loads[0])

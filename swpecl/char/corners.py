@@ -17,7 +17,7 @@ class Corner:
     def supplies(self) -> dict[str, float]:
         """Every supply name a cell may carry, to its voltage (Liberty voltage_map)."""
         return {"VDD": self.vdd, "VSS": 0.0, "VPB": self.vdd, "VNB": 0.0,
-                "VDDAO": self.vdd, "VDDH": self.vddh}
+                "VDDAO": self.vdd, "VDDH": self.vddh, "VSSAO": 0.0}
 
 
 CORNERS: dict[str, Corner] = {c.name: c for c in [

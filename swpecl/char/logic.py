@@ -13,32 +13,68 @@ _TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")
 
 
 def evaluate(func: str, values: dict[str, int]) -> int:
-    """Value of a Liberty function string (! ' & * | + ^ and parentheses; juxtaposition = and)."""
-    py, prev_operand = [], False
-    for name, const, op in _TOKEN.findall(func.strip()):
-        operand = bool(name or const or op == "(")
-        if operand and prev_operand:
-            py.append(" and ")
-        if name:
+    """Value of a Liberty function string. Precedence as Liberty defines it, tightest first:
+    ! and ' (negation), ^, & * or juxtaposition (and), | + (or); parentheses group."""
+    toks = [(n, c, o) for n, c, o in _TOKEN.findall(func.strip()) if n or c or o.strip()]
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else ("", "", "")
+
+    def take():
+        nonlocal pos
+        if pos == len(toks):
+            raise ValueError(f"function {func!r} ends too early")
+        pos += 1
+        return toks[pos - 1]
+
+    def atom() -> int:
+        name, const, op = take()
+        if op == "!":
+            v = 1 - atom()
+        elif op == "(":
+            v = disj()
+            if take()[2] != ")":
+                raise ValueError(f"function {func!r}: unbalanced parenthesis")
+        elif name:
             if name not in values:
                 raise KeyError(f"function {func!r} names {name!r}, which is not an input")
-            py.append(str(values[name]))
+            v = int(values[name]) & 1
         elif const:
-            py.append(const)
-        elif op in "!":
-            py.append(" 1 ^ ")
-        elif op == "'":
-            py.append(" ^ 1")
-        elif op in "&*":
-            py.append(" & ")
-        elif op in "|+":
-            py.append(" | ")
-        elif op in "^()":
-            py.append(op)
-        elif op.strip():
+            v = int(const)
+        else:
             raise ValueError(f"function {func!r}: cannot read {op!r}")
-        prev_operand = bool(name or const or op in ")'")
-    return int(eval("".join(py), {"__builtins__": {}})) & 1
+        while peek()[2] == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def xor() -> int:
+        v = atom()
+        while peek()[2] == "^":
+            take()
+            v ^= atom()
+        return v
+
+    def conj() -> int:
+        v = xor()
+        while peek()[2] in ("&", "*") or peek()[0] or peek()[1] or peek()[2] in ("!", "("):
+            if peek()[2] in ("&", "*"):
+                take()
+            v &= xor()
+        return v
+
+    def disj() -> int:
+        v = conj()
+        while peek()[2] in ("|", "+"):
+            take()
+            v |= conj()
+        return v
+
+    v = disj()
+    if pos != len(toks):
+        raise ValueError(f"function {func!r}: cannot read {toks[pos]!r}")
+    return v
 
 
 def names(func: str) -> set[str]:
@@ -70,7 +106,7 @@ def read_cdl(path: Path) -> tuple[list[str], list[tuple[str, str, str, str]]]:
 
 
 def switch_level(path: Path, drive: dict[str, int], power=("VDD", "VPB", "VDDAO", "VDDH"),
-                 ground=("VSS", "VNB")) -> dict[str, int | None]:
+                 ground=("VSS", "VNB", "VSSAO")) -> dict[str, int | None]:
     """Steady node values of a CMOS netlist: a MOS conducts when its gate is on; a node takes
     the value of the rail it connects to. Internal nodes start at 0 and at 1; both starts must
     settle to the same values (a cell with memory has no single answer, and gives None)."""

@@ -353,7 +353,7 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
     loads = loads or engine.loads(cell)
     d_tmpl, e_tmpl, c_tmpl = (f"delay_7x7_x{engine.drive(cell)}", f"energy_7x7_x{engine.drive(cell)}",
                               "constraint_4x4")
-    related = {"related_power_pin": "VDD", "related_ground_pin": "VSS"}
+    related = cell.related_pins
     states = [(d, s) for d in (0, 1) for s in (0, 1)]
     leaks = _map(f.leakage, states, f"{cell.name} leakage")
     g.set("cell_leakage_power", sum(leaks) / len(leaks))
@@ -403,7 +403,7 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
     clk_caps, d_caps, clr_caps = [], [], []
     for out, func in cell.outputs.items():
         po = g.add("pin", out, direction="output", function=func, **related)
-        po.set("power_down_function", "!VDD + VSS")
+        po.set("power_down_function", cell.power_down)
         po.set("max_capacitance", loads[-1]).set("min_capacitance", loads[0])
         pts = _map(f.clk_to_q, [(out, s, c) for s in slews for c in loads], f"{cell.name} {f.clk}->{out}")
         clk_caps += [p["clock_capacitance"] for p in pts]

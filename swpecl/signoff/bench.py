@@ -2,41 +2,46 @@
 
     python -m swpecl.signoff.bench [CELL ...]
 
-INV/BUF: both output levels right and both delays into 10 fF within EXT_OVER_SCH of the
-schematic netlist's. TIEHI/TIELO: the output at its rail after a supply ramp. DECAP: its
-capacitance within EXT_OVER_SCH of the schematic's. Cells without devices have no bench.
+Combinational cells: every arc (swpecl.char.engine.arcs: each input with the other inputs
+where it toggles the output) at one table point, 0.174 ns slew into the third load of the
+cell's index, on the extracted and on the schematic netlist: the output must settle at both
+rails (the engine's check) and both delays must lie within EXT_OVER_SCH of the schematic's.
+TIEHI/TIELO: the output at its rail after a supply ramp. DECAP: its capacitance within
+EXT_OVER_SCH of the schematic's. Cells without devices have no bench here; power switches,
+shifters and retention cells have benches of their own.
 """
 from __future__ import annotations
 
 import sys
 
-from swpecl.bench import VDD, Dut, decap, delay, tie
+from swpecl.bench import VDD, Dut, decap, tie
 from swpecl.cells import select
+from swpecl.char import engine
+from swpecl.char.corners import CORNERS
 from swpecl.signoff.common import exit_code, parallel, timed
 
 EXT_OVER_SCH = (0.95, 1.6)      # extraction only adds capacitance; 60 % more is a fault
+CORNER = CORNERS["typ_1p20V_25C"]
+SLEW = engine.SLEWS[2]
 
 
 def judge_logic(cell, ext_source: str = "extracted") -> tuple[bool, str, str]:
-    inv = cell.outputs.get("Y") == "!A"
-    ext, sch = (delay(Dut(cell.name, s, inv)) for s in (ext_source, "schematic"))
-    nan = float("nan")
-    v_hi, v_lo = ext.get("v_out_in_hi", nan), ext.get("v_out_in_lo", nan)
-    lo, hi = (v_hi, v_lo) if inv else (v_lo, v_hi)
-    bad = []
-    if not (lo <= 0.1 * VDD and hi >= 0.9 * VDD):
-        bad.append(f"levels {lo:.2f}/{hi:.2f} V")
-    ratios = []
-    for k in ("t_in_rise_out", "t_in_fall_out"):
-        if k not in ext or k not in sch or ext[k] <= 0:
-            bad.append(f"no {k}")
+    load = engine.loads(cell)[2]
+    bad, parts = [], []
+    for arc in engine.arcs(cell):
+        try:
+            ext, sch = (engine.point(cell, arc, CORNER, SLEW, load, src) for src in (ext_source, "schematic"))
+        except engine.MeasureError as e:
+            bad.append(f"{arc.pin}->{arc.out}: {e}")
             continue
-        ratios.append(ext[k] / sch[k])
-    if any(not EXT_OVER_SCH[0] <= r <= EXT_OVER_SCH[1] for r in ratios):
-        bad.append("ext/sch delay " + "/".join(f"{r:.2f}" for r in ratios))
-    d = "/".join(f"{ext.get(k, 0) * 1e12:.1f}" for k in ("t_in_rise_out", "t_in_fall_out"))
-    detail = f"delay A rise/fall -> Y {d} ps into 10 fF, ext/sch " + "/".join(f"{r:.2f}" for r in ratios)
-    return not bad, ("; ".join(bad) + " | " if bad else "") + detail, "python -m swpecl.signoff.bench " + cell.name
+        ratios = [ext[k] / sch[k] for k in ("cell_rise", "cell_fall")]
+        if any(not EXT_OVER_SCH[0] <= r <= EXT_OVER_SCH[1] for r in ratios):
+            bad.append(f"{arc.pin}->{arc.out} ext/sch delay " + "/".join(f"{r:.2f}" for r in ratios))
+        parts.append(f"{arc.pin}->{arc.out} {ext['cell_rise'] * 1e3:.1f}/{ext['cell_fall'] * 1e3:.1f} ps "
+                     f"(ext/sch {ratios[0]:.2f}/{ratios[1]:.2f})")
+    detail = (f"rise/fall into {load * 1e3:g} fF, slew {SLEW * 1e3:g} ps: " + ", ".join(parts))
+    return not bad, ("; ".join(bad) + " | " if bad else "") + detail, \
+        "python -m swpecl.signoff.bench " + cell.name
 
 
 def judge_tie(cell, ext_source: str = "extracted") -> tuple[bool, str, str]:
@@ -55,7 +60,7 @@ def judge_decap(cell, ext_source: str = "extracted") -> tuple[bool, str, str]:
 
 def judge(cell, ext_source: str = "extracted"):
     """The cell's bench on its extracted netlist (or on ext_source, a .spice file)."""
-    if cell.outputs.get("Y") in ("!A", "A"):
+    if engine.arcs(cell):
         fn = judge_logic
     elif cell.outputs:
         fn = judge_tie
@@ -65,7 +70,11 @@ def judge(cell, ext_source: str = "extracted"):
 
 
 def benched(cells):
-    return [c for c in cells if c.outputs or c.name == "DECAP"]
+    """Combinational cells, ties and DECAP; flops, power switches and level shifters have
+    benches of their own."""
+    own = ("switch_cell_type", "is_level_shifter")
+    return [c for c in cells if not c.seq and not any(k in c.liberty.get("cell", {}) for k in own)
+            and (engine.arcs(c) or c.lef_class in ("CORE TIEHIGH", "CORE TIELOW") or c.name == "DECAP")]
 
 
 def main(argv: list[str]) -> int:

@@ -22,7 +22,7 @@ from tech import row as T
 OUT = ROOT / "lib" / "lef" / "swpecl.lef"
 METALS = [("Metal1", (8, 0), (8, 25)), ("Metal2", (10, 0), (10, 25)), ("Metal3", (30, 0), (30, 25))]
 POWER = {"VDD": "POWER", "VPB": "POWER", "VDDAO": "POWER", "VDDH": "POWER",
-         "VSS": "GROUND", "VNB": "GROUND"}
+         "VSS": "GROUND", "VNB": "GROUND", "VSSAO": "GROUND"}
 
 
 def fmt(v: int) -> str:

@@ -27,14 +27,19 @@ def cdl_ports(name: str) -> list[str]:
 
 
 def function(cell: Cell) -> list[str]:
+    """Gate primitives where the function is one input (SDF-annotated paths end on a
+    primitive), a continuous assignment of the Liberty function otherwise."""
     out = []
     for pin, f in cell.outputs.items():
         if f in ("0", "1"):
             out.append(f"  assign {pin} = 1'b{f};")
-        elif f.startswith("!"):
+        elif re.fullmatch(r"!\w+", f):
             out.append(f"  not ({pin}, {f[1:]});")
-        else:
+        elif re.fullmatch(r"\w+", f):
             out.append(f"  buf ({pin}, {f});")
+        else:
+            expr = f.replace("!", "~").replace("*", "&").replace("+", "|")
+            out.append(f"  assign {pin} = {expr};")
     return out
 
 
