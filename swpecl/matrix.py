@@ -227,6 +227,12 @@ def _route_net(grid, net, terms, occ, hal, hist, pres) -> Route:
     return rt
 
 
+def _long_by_rail(a: Node | None, b: Node, c: Node) -> bool:
+    """Two Metal1 steps along a pad row: 1.12 um of wire 0.205 from the rail (0.44 wide), where
+    M1.e asks 0.22 beside a wide line for a parallel run over 1.0 um."""
+    return a is not None and a[0] == b[0] == c[0] == 1 and a[2] == b[2] == c[2] in (N_PAD, P_PAD)
+
+
 def _dijkstra(grid, net, sources, targets, occ, hal, hist, pres):
     def penalty(node: Node) -> float:
         return len(occ.get(node, set()) - {net}) * pres + hist.get(node, 0.0)
@@ -247,9 +253,13 @@ def _dijkstra(grid, net, sources, targets, occ, hal, hist, pres):
         for nxt, cost in grid.moves(node):
             if grid.owner.get(nxt, net) != net:
                 continue
+            if _long_by_rail(prev.get(node), node, nxt):
+                continue
             if nxt[0] != node[0]:          # a via: only its own net may via there
                 cr = (nxt[1], nxt[2])
                 if grid.novia.get(cr, net) != net:
+                    continue
+                if net == "VDDAO" and nxt[2] == MID_P:   # Via1 under its Via2: pads alone miss M2.d
                     continue
                 cost += len(hal.get(cr, set()) - {net}) * pres + hist.get((2,) + cr, 0.0)
             nd = d + cost + penalty(nxt)
@@ -288,10 +298,10 @@ def check(spec: Spec, name: str) -> None:
         for i in range(1, len(row), 2):
             if row[i] is not None and (row[i - 1] in (None, RIB) or row[i + 1] in (None, RIB)):
                 raise ValueError(f"{name}: {side} gate {row[i]} at position {i} has no diffusion beside it")
+        if "VDD" in row[0::2] if side == "n" else "VSS" in row[0::2]:
+            raise ValueError(f"{name}: {side} row has a diffusion on the other rail")
     if [i for i, t in enumerate(spec.n) if t == RIB] != [i for i, t in enumerate(spec.p) if t == RIB]:
         raise ValueError(f"{name}: a rib must stand in both rows")
-        if side == "n" and "VDD" in row[0::2] or side == "p" and "VSS" in row[0::2]:
-            raise ValueError(f"{name}: {side} row has a diffusion on the other rail")
 
 
 def contacted(row, i: int, count: dict[str, int]) -> bool:

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from swpecl import BUILD, ROOT
@@ -59,10 +60,12 @@ def ports(path: Path, name: str) -> list[str]:
 
 
 def instance(inst: str, path: Path, name: str, conn: dict[str, str]) -> str:
-    """An X line binding every port of name by its name through conn (| joins kpex nets)."""
+    """An X line binding every port of name by its name through conn (| joins kpex nets; kpex
+    calls a second piece of a pin NAME$1, e.g. an HV cell's VDDH strap that only the block's
+    grid joins to the other, as LVS joins them by name)."""
     out = []
     for p in ports(path, name):
-        nets = {conn.get(q) for q in p.split("|")} - {None}
+        nets = {conn.get(q, conn.get(q.split("$")[0])) for q in p.split("|")} - {None}
         if len(nets) != 1:
             raise ValueError(f"{name}: port {p} is not bound to one net ({conn})")
         out.append(nets.pop())
@@ -71,6 +74,19 @@ def instance(inst: str, path: Path, name: str, conn: dict[str, str]) -> str:
 
 def models(corner: str = "tt") -> str:
     return (f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n")
+
+
+_LOCKS: dict[str, threading.Lock] = {}
+_GUARD = threading.Lock()
+
+
+def exclusive(tag: str) -> threading.Lock:
+    """The lock of one deck's files (build/sim/runs/<tag>.*). Benches name a deck's files by
+    its hash, so two threads that run the same deck share its data file, and the one that
+    reads it first deletes it under the other (which then looks cut short): hold this from
+    the cache look-up to the cache write."""
+    with _GUARD:
+        return _LOCKS.setdefault(tag, threading.Lock())
 
 
 def run(deck: str, tag: str, timeout: int = 600) -> dict[str, float]:

@@ -81,8 +81,11 @@ GM_LANDING = (0.28, 0.33)    # Metal1 over a gate-pad contact: M1.d alone, M1.b 
 GM_WN, GM_WP = 0.48, 0.80    # one contact under GM_STUB_N_TOP; two over GM_STUB_P_BOT
 GM_N_ACTIV = (N_PAD_CONT_Y + R.CNT_A / 2 + R.CNT_E, N_PAD_CONT_Y + R.CNT_A / 2 + R.CNT_E + GM_WN)
 GM_P_ACTIV = (ROW_H - GM_N_ACTIV[0] - GM_WP, ROW_H - GM_N_ACTIV[0])
-GM_N_ACTIV_HV = (RING_W / 2 + R.TGO_B + R.TGO_C, PTAP_MID_Y - RING_W / 2 - R.TGO_B - R.TGO_C)
-GM_P_ACTIV_HV = (NTAP_MID_Y + RING_W / 2 + R.TGO_B + R.TGO_C, ROW_H - RING_W / 2 - R.TGO_B - R.TGO_C)
+# HV: ThickGateOx TGO_C over the gate ends, TGO_B clear of the rings, and TGO_E / 2 from the
+# rails, so two HV rows that share a rail keep TGO.e between their ThickGateOx
+GM_HV_RAIL = max(RING_W / 2 + R.TGO_B, R.TGO_E / 2) + R.TGO_C
+GM_N_ACTIV_HV = (GM_HV_RAIL, PTAP_MID_Y - RING_W / 2 - R.TGO_B - R.TGO_C)
+GM_P_ACTIV_HV = (NTAP_MID_Y + RING_W / 2 + R.TGO_B + R.TGO_C, ROW_H - GM_HV_RAIL)
 GM_ROW_N = PTAP_MID_Y - ISLAND_H / 2 - R.M1_B - GM_V1_M1[1] / 2       # 1.505: Metal1 row above the NMOS
 GM_ROW_P = NTAP_MID_Y + ISLAND_H / 2 + R.M1_B + GM_V1_M1[1] / 2       # 3.215: Metal1 row below the PMOS
 GM_ROWS = (PIN_Y[0] + GM_V1_M1[1] / 2, (GM_N_ACTIV[0] + GM_N_ACTIV[1]) / 2, GM_ROW_N,

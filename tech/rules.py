@@ -35,3 +35,4 @@ V2_A = 0.19
 M3_A = 0.20
 TGO_B = 0.27     # ThickGateOx space to Activ outside it (and TGO.a, its extension over Activ)
 TGO_C = 0.34     # ThickGateOx extension over a gate (GatPoly over Activ)
+TGO_E = 0.86     # ThickGateOx space (HV rows that share a rail: 0.43 each side of it)

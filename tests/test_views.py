@@ -73,7 +73,7 @@ def test_openroad_rejects_a_broken_lef():
 
 # --- Verilog ------------------------------------------------------------------------------
 
-LOGIC = [c for c in CELLS.values() if c.outputs]
+LOGIC = [c for c in CELLS.values() if c.outputs and not c.seq]    # flops: tests/test_retention.py
 
 
 def truth_bench(vfile) -> str:

@@ -30,7 +30,8 @@ LIB_DIR = ROOT / "lib" / "liberty"
 LEF = ROOT / "lib" / "lef" / "swpecl.lef"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PG_TYPE = {"VDD": "primary_power", "VSS": "primary_ground", "VPB": "nwell", "VNB": "pwell",
-           "VDDAO": "backup_power", "VDDH": "primary_power", "VSSAO": "primary_ground"}
+           "VDDAO": "backup_power", "VDDH": "primary_power", "VSSAO": "primary_ground",
+           "VDDH_SW": "internal_power"}
 BIAS = {"VDD": "VPB", "VSS": "VNB"}
 
 
@@ -209,8 +210,14 @@ def main(argv: list[str]) -> int:
           flush=True)
     try:
         results = run_all(work)
-        libs = {corner: [cell_group(c, corner, args.source, areas[c.name], results) for c in cells]
-                for corner in corners}
+        # a flop's constraint searches step in lockstep (each bisection step waits for its
+        # slowest point), so every flop of every corner searches at once: the cores stay busy
+        # to the end instead of idling behind the last flop's serial steps
+        pairs = [(corner, c) for corner in corners for c in cells]
+        with ThreadPoolExecutor(max_workers=max(1, sum(bool(c.seq) for _, c in pairs))) as pool:
+            groups = list(pool.map(lambda p: cell_group(p[1], p[0], args.source, areas[p[1].name],
+                                                        results), pairs))
+        libs = {corner: [g for (k, _), g in zip(pairs, groups) if k == corner] for corner in corners}
     except engine.MeasureError as e:     # earlier Liberty files stay as they were
         die(f"{e}; the Liberty files were not rewritten")
     for corner, groups in libs.items():

@@ -17,7 +17,7 @@ class Corner:
     def supplies(self) -> dict[str, float]:
         """Every supply name a cell may carry, to its voltage (Liberty voltage_map)."""
         return {"VDD": self.vdd, "VSS": 0.0, "VPB": self.vdd, "VNB": 0.0,
-                "VDDAO": self.vdd, "VDDH": self.vddh, "VSSAO": 0.0}
+                "VDDAO": self.vdd, "VDDH": self.vddh, "VSSAO": 0.0, "VDDH_SW": self.vddh}
 
 
 CORNERS: dict[str, Corner] = {c.name: c for c in [
@@ -27,8 +27,16 @@ CORNERS: dict[str, Corner] = {c.name: c for c in [
 ]}
 
 
+# `make pvt`: every MOS corner at its own supply, at -40, 25 and 125 C
+SUPPLY_OF = {"tt": (1.20, 3.3), "ss": (1.08, 3.0), "ff": (1.32, 3.6)}
+PVT: list[Corner] = [Corner(f"{m}_{SUPPLY_OF[m][0]:.2f}V_{'m' if t < 0 else ''}{abs(t)}C".replace(".", "p"),
+                            m, *SUPPLY_OF[m], t)
+                     for m in ("tt", "ss", "ff") for t in (-40, 25, 125)]
+
+
 def get(name: str) -> Corner:
-    if name not in CORNERS:
+    known = CORNERS | {c.name: c for c in PVT}
+    if name not in known:
         from swpecl.util import die
-        die(f"unknown corner {name!r}; known corners: {', '.join(CORNERS)}")
-    return CORNERS[name]
+        die(f"unknown corner {name!r}; known corners: {', '.join(known)}")
+    return known[name]

@@ -9,6 +9,8 @@ versus load) go to build/datasheets/, are rebuilt by `make datasheets` and never
 from __future__ import annotations
 
 import argparse
+import json
+from bisect import bisect_right
 from pathlib import Path
 
 from swpecl import BUILD, ROOT
@@ -22,6 +24,7 @@ from swpecl.util import die, write_atomic
 DOC = ROOT / "doc" / "datasheets"
 PNG = BUILD / "datasheets"
 LIB_DIR = ROOT / "lib" / "liberty"
+FIGURES = ROOT / "reports" / "figures"     # a bench's own figures: <CELL>.json (title, text, header, rows)
 UP = "../.."                    # repo root as seen from doc/datasheets/, for the links
 SLEW_AT = LOAD_AT = 3           # the stated point: middle of the 7 x 7 table
 PLOT_SLEWS = (1, 3, 5)
@@ -165,6 +168,46 @@ def key_table(cells: dict[str, Group]) -> list[str]:
     return out + leakage_rows(cells) + [""]
 
 
+def _at(g: Group, slew: float, load: float) -> float:
+    """A delay table at (slew, load), a constraint table at (slew, slew), a pulse width at slew."""
+    i1, i2, v = liberty.table(g)
+    if i2:
+        return nldm.lookup(g, slew, load if "constraint" not in g.kind else slew)
+    k = min(max(bisect_right(i1, slew) - 1, 0), len(i1) - 2)
+    return v[0][k] + (v[0][k + 1] - v[0][k]) * (slew - i1[k]) / (i1[k + 1] - i1[k])
+
+
+def seq_table(cells: dict[str, Group]) -> list[str]:
+    """A flop's or latch's figures at each corner: input capacitance, every delay arc at the
+    stated point, every constraint and pulse width at the stated slew, leakage."""
+    first = next(iter(cells.values()))
+    t0 = next(t for _, t in arcs(first) if t.one("cell_rise"))
+    s, l, _ = liberty.table(t0.one("cell_rise"))
+    slew, load = s[SLEW_AT], l[LOAD_AT]
+    out = ["## Key figures", "",
+           f"From the Liberty at the corners {corners_text()}, characterized with ngspice on the "
+           f"extracted netlist (klayout-pex 2.5D, `build/pex/{first.name}.spice`; benches in "
+           f"`swpecl/char/seq.py`). Stated point: input slew {slew:g} ns (20-80 %), load "
+           f"{1e3 * load:g} fF; constraints and pulse widths with both pins at {slew:g} ns; all "
+           "read (bi)linearly from the tables. Rise / fall name the output edge (a constraint's: "
+           "the constrained pin's edge); a clear arc has a fall only, a preset a rise only.",
+           ""] + corner_head()
+    for p in first.sub("pin"):
+        if p.attr("direction") == "input":
+            out.append(row(f"input capacitance {p.name} (fF)", [f"{cap_ff(c, p.name):.2f}"
+                                                                for c in cells.values()]))
+    for k, (pin, t) in enumerate(arcs(first)):
+        kinds = [x for x in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint") if t.one(x)]
+        what = t.attr("timing_type") or "combinational"
+        label = (f"{t.attr('related_pin')}→{pin.name} {what} delay" if kinds[0].startswith("cell")
+                 else f"{pin.name} {what.replace('_', ' ')} ({t.attr('related_pin')})")
+        edges = " / ".join(x.split("_")[1] if x.startswith("cell") else x.split("_")[0] for x in kinds)
+        out.append(row(f"{label} {edges} (ps)",
+                       [" / ".join(f"{1e3 * _at(arcs(c)[k][1].one(x), slew, load):.1f}" for x in kinds)
+                        for c in cells.values()]))
+    return out + leakage_rows(cells) + [""]
+
+
 PURPOSE = {
     "CORE SPACER": "Fills empty row sites so wells, implants and rails run on unbroken; "
                    "it has no devices.",
@@ -188,6 +231,18 @@ def support_table(cell: Cell, cells: dict[str, Group]) -> list[str]:
             + leakage_rows(cells) + [""])
 
 
+def bench_figures(cell: Cell) -> list[str]:
+    """A section of figures that a cell's own bench measured and wrote (e.g. a power switch's
+    bounds and on-resistance), when there is one."""
+    f = FIGURES / f"{cell.name}.json"
+    if not f.exists():
+        return []
+    d = json.loads(f.read_text())
+    return ([f"## {d['title']}", "", d["text"], "", "| " + " | ".join(d["header"]) + " |",
+             "|---" * len(d["header"]) + "|"]
+            + ["| " + " | ".join(map(str, r)) + " |" for r in d["rows"]] + [""])
+
+
 def images(cell: Cell, timed: bool) -> list[str]:
     out = ["## Figures", "", "Built by `make datasheets`, not committed.", "",
            f"![{cell.name} layout]({UP}/build/datasheets/{cell.name}_layout.png)"]
@@ -207,8 +262,9 @@ def datasheet(cell: Cell, libs: Libs) -> str:
     typ = next(iter(cells.values()))
     timed = bool(arcs(typ))
     body = (header(cell, typ) + pins(typ) + files(cell)
-            + (key_table(cells) if timed else support_table(cell, cells))
-            + images(cell, timed) + footer())
+            + (seq_table(cells) if typ.sub("ff") or typ.sub("latch")
+               else key_table(cells) if timed else support_table(cell, cells))
+            + bench_figures(cell) + images(cell, timed) + footer())
     return "\n".join(body)
 
 
@@ -229,7 +285,7 @@ def delay_plot(cell: Group, out: Path) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    pin, t = arcs(cell)[0]
+    pin, t = next((p, t) for p, t in arcs(cell) if t.one("cell_rise") and t.one("cell_fall"))
     fig, ax = plt.subplots(figsize=(5, 3), dpi=100)
     for n, i in enumerate(PLOT_SLEWS):
         for kind, style in (("cell_rise", "-"), ("cell_fall", "--")):

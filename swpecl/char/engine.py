@@ -39,6 +39,8 @@ TMAX = 0.002                   # ns, largest time step: 20-80 % of a 1 fF output
 
 
 def drive(cell: Cell) -> int:
+    if cell.drive:
+        return cell.drive
     m = re.search(r"_X(\d+)$", cell.name)
     return int(m.group(1)) if m else 1
 
@@ -89,6 +91,13 @@ def when(cell: Cell, state: tuple[tuple[str, int], ...]) -> str:
 
 
 # --- decks -------------------------------------------------------------------------------
+def swing(cell: Cell, corner: Corner, pin: str) -> float:
+    """Volts a signal pin swings: its related power pin's (the cell's Liberty hook, else its
+    domain), so a level shifter's input and output edges are timed at their own 50 %."""
+    related = cell.liberty.get("pin", {}).get(pin, {}).get("related_power_pin", cell.domain[0])
+    return corner.supplies[related]
+
+
 def _supplies(cell: Cell, corner: Corner) -> str:
     return "".join(f"V{p} {p.lower()} 0 {corner.supplies[p]}\n" for p in cell.power)
 
@@ -114,20 +123,20 @@ def energy_meas(cell: Cell, tag: str, t_from: float, t_to: float) -> str:
 
 
 def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
-               source: str = "extracted", attempt: int = 0) -> tuple[str, Path]:
+               source: str = "extracted", attempt: int = 0, stretch: int = 1) -> tuple[str, Path]:
     """Input rises then falls; both output edges measured in one transient. A further attempt
     shrinks the largest step by 3 %: when the ramp's end falls on a whole number of steps,
     ngspice 45 can be left a ~1e-24 s step before that breakpoint and stop ("timestep too
-    small"), and a step off that grid avoids it."""
-    v, ramp = corner.vdd, slew / SLEW_FRACTION
-    window = SETTLE[0] + SETTLE[1] * load / drive(cell)
+    small"), and a step off that grid avoids it. stretch lengthens each edge's window."""
+    v, vo, ramp = swing(cell, corner, arc.pin), swing(cell, corner, arc.out), slew / SLEW_FRACTION
+    window = (SETTLE[0] + SETTLE[1] * load / drive(cell)) * stretch
     t1 = T0 + ramp + window
     t_end = t1 + ramp + window
     head, path = deck_head(cell, corner, source, f"arc {arc.pin}->{arc.out}, slew {slew} ns, load {load} pF")
-    side = "".join(f"V{p} {p.lower()} 0 {v if val else 0}\n" for p, val in arc.side)
+    side = "".join(f"V{p} {p.lower()} 0 {swing(cell, corner, p) if val else 0}\n" for p, val in arc.side)
     conn = {p: p.lower() for p in cell.inputs} | {arc.pin: "in"} | {o: o.lower() for o in cell.outputs}
     conn[arc.out] = "out"
-    h, lo, hi = v / 2, 0.2 * v, 0.8 * v
+    h, ho, lo, hi = v / 2, vo / 2, 0.2 * vo, 0.8 * vo
     out_on_rise = "rise" if arc.positive else "fall"
     out_on_fall = "fall" if arc.positive else "rise"
     deck = (head + side
@@ -137,8 +146,8 @@ def point_deck(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
             # often where a slow ramp ends on a loaded output
             + ".option method=gear\n.control\n"
             + f"tran {min(ramp, 0.2) / 50}n {t_end}n 0 {min(ramp / 50, TMAX) * 0.97 ** attempt:.6g}n\n"
-            + f"meas tran d_inrise trig v(in) val={h} rise=1 targ v(out) val={h} {out_on_rise}=1\n"
-            + f"meas tran d_infall trig v(in) val={h} fall=1 targ v(out) val={h} {out_on_fall}=1\n"
+            + f"meas tran d_inrise trig v(in) val={h} rise=1 targ v(out) val={ho} {out_on_rise}=1\n"
+            + f"meas tran d_infall trig v(in) val={h} fall=1 targ v(out) val={ho} {out_on_fall}=1\n"
             + f"meas tran t_rise trig v(out) val={lo} rise=1 targ v(out) val={hi} rise=1\n"
             + f"meas tran t_fall trig v(out) val={hi} fall=1 targ v(out) val={lo} fall=1\n"
             + f"meas tran q_in_inrise integ i(vin) from={T0}n to={T0 + ramp}n\n"
@@ -154,8 +163,7 @@ def leakage_deck(cell: Cell, corner: Corner, state: tuple[tuple[str, int], ...],
                  source: str = "extracted") -> tuple[str, Path]:
     state = dict(state)
     head, path = deck_head(cell, corner, source, f"leakage {state or 'static'}")
-    v = corner.vdd
-    ins = "".join(f"V{p} {p.lower()} 0 {v if val else 0}\n" for p, val in state.items())
+    ins = "".join(f"V{p} {p.lower()} 0 {swing(cell, corner, p) if val else 0}\n" for p, val in state.items())
     conn = {p: p.lower() for p in list(cell.inputs) + list(cell.outputs)}
     deck = (head + ins + dut_line(cell, corner, source, conn) + ".control\nop\n"
             + "".join(f"let i_{p.lower()} = i(v{p.lower()})\nprint i_{p.lower()}\n"
@@ -195,27 +203,32 @@ def run(deck: str, netlist: Path, need: tuple[str, ...] = (), fresh: bool = Fals
 POINT_MEASURES = ("d_inrise", "d_infall", "t_rise", "t_fall", "q_in_inrise", "q_in_infall",
                   "v_in_hi", "v_in_lo")
 SETTLED = 0.01                 # output within 1 % of its rail at the end of each edge's window
+STRETCH = 4                    # an unsettled point is measured again with windows this much longer
 
 
 def point(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
           source: str = "extracted", fresh: bool = False) -> dict[str, float]:
     """One table point in Liberty units (ns, pF, pJ): delays and transitions by output edge,
-    internal energy by output edge, input capacitance by input edge."""
-    for attempt in range(3):
-        deck, path = point_deck(cell, arc, corner, slew, load, source, attempt)
+    internal energy by output edge, input capacitance by input edge. An output that has not
+    settled at the end of its window is measured again with windows STRETCH times as long."""
+    v, vo = swing(cell, corner, arc.pin), swing(cell, corner, arc.out)
+    for stretch in (1, STRETCH, STRETCH ** 2):
         try:
-            m = run(deck, path, POINT_MEASURES, fresh)
-            break
+            m = _point_run(cell, arc, corner, slew, load, source, fresh, stretch)
         except MeasureError:
-            if attempt == 2:
+            if stretch == STRETCH ** 2:
                 raise
-    v = corner.vdd
-    for name, want in (("v_in_hi", v * arc.positive), ("v_in_lo", v * (not arc.positive))):
-        if abs(m[name] - want) > SETTLED * v:
-            raise MeasureError(f"{cell.name} {arc.pin}->{arc.out} at {slew} ns, {load} pF: output "
-                               f"{m[name]:.3f} V at the end of its window, not {want:.2f} V; "
-                               "lengthen SETTLE in swpecl/char/engine.py")
-    e = {tag: internal_energy(cell, corner, m, tag, load) for tag in ("inrise", "infall")}
+            continue                     # an edge may not have ended within its window
+        ends = (("v_in_hi", vo * arc.positive), ("v_in_lo", vo * (not arc.positive)))
+        late = [(name, want) for name, want in ends if abs(m[name] - want) > SETTLED * vo]
+        if not late:
+            break
+    else:
+        name, want = late[0]
+        raise MeasureError(f"{cell.name} {arc.pin}->{arc.out} at {slew} ns, {load} pF: output "
+                           f"{m[name]:.3f} V at the end of its window, not {want:.2f} V; "
+                           "lengthen SETTLE in swpecl/char/engine.py")
+    e = {tag: internal_energy(cell, corner, m, tag, load, vo) for tag in ("inrise", "infall")}
     out_rise_tag = "inrise" if arc.positive else "infall"
     out_fall_tag = "infall" if arc.positive else "inrise"
     return {
@@ -230,12 +243,30 @@ def point(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float,
     }
 
 
-def internal_energy(cell: Cell, corner: Corner, m: dict[str, float], tag: str, load: float) -> float:
-    """pJ of an edge from energy_meas charges: the mean of the charge in through the power pins
-    (i < 0 leaves a source) and out through the grounds, times VDD, less 1/2 C V^2 of the load."""
-    v = corner.vdd
-    q = sum((-1 if corner.supplies[p] > 0 else 1) * m[f"q_{p.lower()}_{tag}"] for p in cell.power)
-    return q / 2 * v * 1e12 - load * v * v / 2
+def _point_run(cell: Cell, arc: Arc, corner: Corner, slew: float, load: float, source: str,
+               fresh: bool, stretch: int) -> dict[str, float]:
+    """The point's measurements; up to two further attempts with a shorter largest step."""
+    for attempt in range(2):
+        try:
+            return run(*point_deck(cell, arc, corner, slew, load, source, attempt, stretch),
+                       POINT_MEASURES, fresh)
+        except MeasureError:
+            pass
+    return run(*point_deck(cell, arc, corner, slew, load, source, 2, stretch), POINT_MEASURES, fresh)
+
+
+def internal_energy(cell: Cell, corner: Corner, m: dict[str, float], tag: str, load: float,
+                    v_out: float | None = None) -> float:
+    """pJ of an edge from energy_meas charges: the mean of the energy the power pins deliver
+    (charge times each one's voltage; i < 0 leaves a source) and of the charge out through the
+    grounds times the supplies' charge-weighted voltage (VDD where all are at VDD), less
+    1/2 C V^2 of the load at the output's swing v_out (default VDD)."""
+    vo = corner.vdd if v_out is None else v_out
+    qp = {p: -m[f"q_{p.lower()}_{tag}"] for p in powered(cell, corner)}
+    qg = sum(m[f"q_{p.lower()}_{tag}"] for p in cell.power if corner.supplies[p] <= 0)
+    e = sum(q * corner.supplies[p] for p, q in qp.items())
+    vbar = e / sum(qp.values()) if abs(sum(qp.values())) > 1e-18 else vo
+    return (e + qg * vbar) / 2 * 1e12 - load * vo * vo / 2
 
 
 def powered(cell: Cell, corner: Corner) -> list[str]:

@@ -4,9 +4,9 @@ next to the kit's Liberty.
     python -m swpecl.char.kit_dff        (part of make char) -> reports/kit_dff.md,
                                             build/char/kit_seq.lib
 
-The library has no flip-flop or latch of its own yet; the kit's prove the sequential benches
-(clock-to-Q, clear, setup, hold, recovery, removal, pulse width, transparent D-to-Q, leakage)
-and the writer's ff and latch groups before our retention cells use them.
+The kit's cells prove the sequential benches (clock-to-Q, clear, setup, hold, recovery,
+removal, pulse width, transparent D-to-Q, leakage) and the writer's ff and latch groups that
+our retention cells (RDFFR_Xn, RLAT_X1) are characterized with.
 """
 from __future__ import annotations
 

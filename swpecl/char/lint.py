@@ -9,7 +9,9 @@ else would notice a lost or swapped one. Checked here, for every cell:
   naming one of its pg_pins; every output has a power_down_function;
 - each combinational output's function agrees with a switch-level simulation of the CDL;
 - every attribute the cell's spec asks for (Cell.liberty) is there with that value, and the
-  power-management attributes its role needs (REQUIRED) are all there.
+  power-management attributes its role needs (REQUIRED) are all there;
+- a retention cell's save/restore pins, backup supply and balloon model hang together
+  (retention()).
 """
 from __future__ import annotations
 
@@ -76,7 +78,7 @@ def lint_cell(g: Group, spec: Cell, voltages: set[str], cdl_dir: Path) -> list[s
     name = spec.name
     info = pininfo(name, cdl_dir)
     pg = {p.name: p for p in g.sub("pg_pin")}
-    pins = {p.name: p for p in g.sub("pin")}
+    pins = {p.name: p for p in g.sub("pin") if p.attr("direction") != "internal"}
     want_pg = {p for p, d in info.items() if d in "PG"}
     want_sig = {p for p, d in info.items() if d not in "PG"}
     for p in sorted(want_pg - pg.keys()):
@@ -117,6 +119,7 @@ def lint_cell(g: Group, spec: Cell, voltages: set[str], cdl_dir: Path) -> list[s
         _spec_attrs(f"{name} pg_pin {p}", want, pg.get(p), errors)
     for p, want in spec.liberty.get("pin", {}).items():
         _spec_attrs(f"{name} pin {p}", want, pins.get(p), errors)
+    errors += retention(g, spec, pg, pins)
     for role, need in REQUIRED.items():
         if role not in spec.liberty.get("cell", {}):
             continue
@@ -127,6 +130,42 @@ def lint_cell(g: Group, spec: Cell, voltages: set[str], cdl_dir: Path) -> list[s
                 groups = pg.values() if level == "pg_pin" else pins.values()
                 missing = [a for a in attrs if not any(x.attr(a) is not None for x in groups)]
             errors += [f"{name}: {role} cell has no {level} with {a}" for a in missing]
+    return errors
+
+
+def retention(g: Group, spec: Cell, pg: dict[str, Group], pins: dict[str, Group]) -> list[str]:
+    """A retention cell (Cell.seq["retention"]): its save and restore pins carry retention_pin
+    of their class with disable value 0, relate to a backup_power pg_pin, every output has a
+    power_down_function, and the balloon is modelled (a latch enabled by the save pin, an
+    internal pin showing it, the restore pin in the state's clear and preset)."""
+    ret = spec.seq.get("retention")
+    if not ret:
+        return []
+    name, errors = spec.name, []
+    if g.attr("retention_cell") is None:
+        errors.append(f"{name}: no retention_cell")
+    backup = {p for p, grp in pg.items() if grp.attr("pg_type") == "backup_power"}
+    if not backup:
+        errors.append(f"{name}: no pg_pin of pg_type backup_power")
+    for cls in ("save", "restore"):
+        pin = pins.get(ret[cls])
+        if pin is None:
+            errors.append(f"{name}: no {cls} pin {ret[cls]}")
+            continue
+        if not _same(pin.attr("retention_pin") or (), (cls, 0)):
+            errors.append(f"{name}: pin {ret[cls]} retention_pin is {pin.attr('retention_pin')}, not ({cls}, 0)")
+        if pin.attr("related_power_pin") not in backup:
+            errors.append(f"{name}: pin {ret[cls]} related_power_pin {pin.attr('related_power_pin')} "
+                          "is not a backup_power pg_pin")
+    if not any(lg.attr("enable") == ret["save"] for lg in g.sub("latch")):
+        errors.append(f"{name}: no balloon latch enabled by {ret['save']}")
+    state = [x for x in g.sub("ff") + g.sub("latch") if x.attr("enable") != ret["save"]]
+    inner = g.one("pin", ret["pin"])
+    if inner is None or inner.attr("direction") != "internal":
+        errors.append(f"{name}: no internal pin {ret['pin']} showing the balloon")
+    if not state or not all(ret["restore"] in str(x.attr("clear")) and ret["restore"] in str(x.attr("preset"))
+                            for x in state):
+        errors.append(f"{name}: the state's clear and preset do not take {ret['restore']}")
     return errors
 
 

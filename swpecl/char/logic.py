@@ -109,7 +109,10 @@ def switch_level(path: Path, drive: dict[str, int], power=("VDD", "VPB", "VDDAO"
                  ground=("VSS", "VNB", "VSSAO")) -> dict[str, int | None]:
     """Steady node values of a CMOS netlist: a MOS conducts when its gate is on; a node takes
     the value of the rail it connects to. Internal nodes start at 0 and at 1; both starts must
-    settle to the same values (a cell with memory has no single answer, and gives None)."""
+    settle to the same values (a cell with memory has no single answer, and gives None). A node
+    that both rails reach keeps its value for that step: a ratioed stage (a level shifter's NMOS
+    against its PMOS) fights only until its other side has switched; a short that is still
+    there when the nodes have settled is an error."""
     _, devices = read_cdl(path)
     fixed = {n: 1 for n in power} | {n: 0 for n in ground} | dict(drive)
     nodes = {x for d in devices for x in d[1:]} | set(fixed)
@@ -124,22 +127,25 @@ def switch_level(path: Path, drive: dict[str, int], power=("VDD", "VPB", "VDDAO"
                     parent[n] = parent[parent[n]]
                     n = parent[n]
                 return n
-            for kind, d, g, s in devices:
-                if val[g] == (1 if kind == "n" else 0):
+            on = [(d, s) for kind, d, g, s in devices if val[g] == (1 if kind == "n" else 0)]
+            for d, s in on:                  # rails are not joined through a node they fight over
+                if d not in fixed and s not in fixed:
                     parent[root(d)] = root(s)
             level: dict[str, set[int]] = {}
-            for n, v in fixed.items():
-                level.setdefault(root(n), set()).add(v)
+            for d, s in on:
+                for a, b in ((d, s), (s, d)):
+                    if a in fixed and b not in fixed:
+                        level.setdefault(root(b), set()).add(fixed[a])
             new = dict(val)
+            fights = [n for n in nodes if n not in fixed and len(level.get(root(n), set())) == 2]
+            fights += [d for d, s in on if d in fixed and s in fixed and fixed[d] != fixed[s]]
             for n in nodes:
-                if n in fixed:
-                    continue
                 lv = level.get(root(n), set())
-                if len(lv) == 2:
-                    raise ValueError(f"{path}: inputs {drive} short a supply to ground at {n}")
-                if lv:
+                if n not in fixed and len(lv) == 1:
                     new[n] = next(iter(lv))
             if new == val:
+                if fights:
+                    raise ValueError(f"{path}: inputs {drive} short a supply to ground at {fights[0]}")
                 break
             val = new
         else:

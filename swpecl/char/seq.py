@@ -5,7 +5,17 @@ A flop's spec (Cell.seq) names its pins: {"clock": "CLK", "data": "D", "clear": 
 "clear_active": 0, "state": ("IQ", "IQN"), "hold": {pin: value}} (hold: further inputs kept
 at a value during characterization, e.g. SAVE/RESTORE of a retention flop). A latch names
 "enable" in place of "clock": its arcs are enable-to-Q, D-to-Q while open, setup and hold
-to the closing (falling) enable, and the enable's high pulse width.
+(recovery and removal of its clear) to the closing (falling) enable, and the enable's high
+pulse width.
+
+A retention cell adds "retention": {"save": pin, "restore": pin, "state": ("IQ2", "IQN2"),
+"pin": "BQ", "power": "VDDAO"}: a second latch group models the balloon (enable SAVE, data_in
+Q), an internal pin (pin, related to power) shows its state, and the ff (latch) group's clear
+and preset take the restore from that pin, as Yosys PR 5496's tests/liberty/retention.lib
+models a balloon cell (OpenSTA reads only pins in a sequential group's expressions, so the
+internal pin stands where that test names the state); SAVE and RESTORE get a minimum pulse
+width (the shortest pulse that writes the balloon over its opposite value, or restores it over
+the opposite state), and Q a RESTORE arc: preset where the balloon holds 1, clear where 0.
 
 Every constraint is a bisection on the offset between the constrained pin's 50 % and the
 clock's 50 % (resolution RES), each trial one cached ngspice deck, so a run resumes:
@@ -36,6 +46,8 @@ PUSHOUT, GLITCH, RES = 1.10, 0.10, 0.002             # 10 % push-out, 10 % glitc
 T_CLK = 1.5                                          # ns, clock edge (50 %) before its ramp
 CONSTRAINT_TMAX = 0.02                               # ns: 2 ps on a setup time against a 5 ps step
 LEAK_END = 10000.0                                   # ns: slow internal nodes settle in ~5 us
+SET_UP = (1.0, 1.6)    # ns, a clock pulse that sets the state: 0.7 ns after the clear's release,
+                       # 0.6 ns wide (a retention flop at ss 125 C needs more than 0.3 ns of each)
 
 
 @dataclass(frozen=True)
@@ -77,7 +89,8 @@ class Flop:
         waves = self._init(waves)
         head, path = engine.deck_head(self.cell, self.corner, self.source, what)
         src = "".join(f"V{p} {p.lower()} 0 PWL({pwl(self.v, st, ed)})\n" for p, (st, ed) in waves.items())
-        src += "".join(f"V{p} {p.lower()} 0 {self.v * val}\n" for p, val in self.held.items())
+        src += "".join(f"V{p} {p.lower()} 0 {self.v * val}\n" for p, val in self.held.items()
+                       if p not in waves)
         conn = {p: p.lower() for p in list(self.cell.inputs) + list(self.cell.outputs)}
         caps = "".join(f"C{o} {o.lower()} 0 {c}p\n" for o, c in loads.items())
         deck = (head + src + engine.dut_line(self.cell, self.corner, self.source, conn) + caps
@@ -146,7 +159,7 @@ class Flop:
     # --- clear to Q: capture 1, then assert the clear ----------------------------------------
     def clear_to_q(self, out: str, slew: float, load: float) -> dict[str, float]:
         window = 1.0 + engine.SETTLE[1] * load
-        t_clr = T_CLK + 1.0 + slew / engine.SLEW_FRACTION
+        t_clr = T_CLK + window + slew / engine.SLEW_FRACTION     # Q has settled under its load
         waves = {self.clk: (0, [Edge(T_CLK, 1, D_SLEW), Edge(T_CLK + 0.5, 0, D_SLEW)]),
                  self.d: (0, [Edge(0.5, 1, D_SLEW)]),
                  self.clr: (1 - self.clr_on, [Edge(t_clr, self.clr_on, slew)])}
@@ -164,6 +177,99 @@ class Flop:
         kind = "fall" if edge == "fall" else "rise"
         return {f"cell_{kind}": m["d"] * 1e9, f"{kind}_transition": m["t"] * 1e9,
                 "clear_capacitance": abs(m["q_clr"]) / self.v * 1e12}
+
+    # --- retention: SAVE copies the state into the balloon, RESTORE copies it back ------------
+    def _stored(self, balloon: int, q: int, t0: float,
+                settle: float = 0.4) -> tuple[dict[str, tuple[int, list[Edge]]], float]:
+        """Waves from t0 (ns) that leave the balloon holding `balloon` and the flop `q`: capture
+        balloon, a long SAVE once Q has had `settle` ns (the balloon is written from Q, so Q's
+        load sets it), capture q; D turns to q just after the first capture, so the second has
+        a long setup at every corner. Returns the waves and the time they are done."""
+        save = self.cell.seq["retention"]["save"]
+        ts = t0 + 1.1 + settle
+        waves = {self.clk: (0, [Edge(t0 + 0.5, 1, D_SLEW), Edge(t0 + 1.1, 0, D_SLEW),
+                                Edge(ts + 1.0, 1, D_SLEW), Edge(ts + 1.6, 0, D_SLEW)]),
+                 self.d: (balloon, [Edge(t0 + 1.4, q, D_SLEW)] if q != balloon else []),
+                 save: (0, [Edge(ts, 1, D_SLEW), Edge(ts + 0.6, 0, D_SLEW)])}
+        return waves, ts + 2.0
+
+    @staticmethod
+    def _merge(*waves: dict[str, tuple[int, list[Edge]]]) -> dict[str, tuple[int, list[Edge]]]:
+        """Waves of consecutive steps as one: each pin starts as in the first step that has it."""
+        out: dict[str, tuple[int, list[Edge]]] = {}
+        for w in waves:
+            for pin, (start, edges) in w.items():
+                s0, e0 = out.get(pin, (start, []))
+                level = e0[-1].level if e0 else s0
+                if start != level and not edges:
+                    raise ValueError(f"{pin} starts a step at {start} after ending the last at {level}")
+                out[pin] = (s0, e0 + ([Edge(edges[0].t - 0.05, start, D_SLEW)] if start != level else [])
+                            + edges)
+        return out
+
+    def restore_to_q(self, out: str, slew: float, load: float) -> dict[str, float]:
+        """RESTORE (at slew) to Q, both edges: Q rises from a balloon holding 1 over a flop
+        holding 0, and falls from a balloon holding 0 over a flop holding 1; RESTORE's and
+        SAVE's input charge."""
+        rise = self._restore_edge(out, slew, load, 1 if self.q[out] else 0)
+        fall = self._restore_edge(out, slew, load, 0 if self.q[out] else 1)
+        return {"cell_rise": rise["d"], "rise_transition": rise["t"],
+                "cell_fall": fall["d"], "fall_transition": fall["t"],
+                "restore_capacitance": rise["c_rs"], "save_capacitance": rise["c_sv"]}
+
+    def _restore_edge(self, out: str, slew: float, load: float, balloon: int) -> dict[str, float]:
+        """One RESTORE edge (one deck): the balloon holds `balloon`, the flop the opposite."""
+        rs, save = self.cell.seq["retention"]["restore"], self.cell.seq["retention"]["save"]
+        window, r = 1.0 + engine.SETTLE[1] * load, slew / engine.SLEW_FRACTION
+        settle = window - 0.6               # Q settles under its load before SAVE and RESTORE
+        stored, ready = self._stored(balloon, 1 - balloon, 0.3, settle)
+        t1 = ready + settle + r
+        t_sv = 0.3 + 1.1 + settle           # SAVE's rising edge (_stored)
+        waves = self._merge(self._reset_waves(0.3), stored)
+        waves[rs] = (0, [Edge(t1, 1, slew), Edge(t1 + r + window / 2, 0, slew)])
+        o, h, lo, hi = out.lower(), self.v / 2, 0.2 * self.v, 0.8 * self.v
+        edge = "rise" if balloon == self.q[out] else "fall"
+        a, b = (lo, hi) if edge == "rise" else (hi, lo)
+        meas = (f"meas tran d trig at={t1}n targ v({o}) val={h} td={t1 - r / 2}n {edge}=1\n"
+                f"meas tran t trig v({o}) val={a} td={t1 - r / 2}n {edge}=1 "
+                f"targ v({o}) val={b} td={t1 - r / 2}n {edge}=1\n"
+                f"meas tran q_rs integ i(v{rs.lower()}) from={t1 - r / 2}n to={t1 + r / 2}n\n"
+                f"meas tran q_sv integ i(v{save.lower()}) from={t_sv - D_RAMP / 2}n to={t_sv + D_RAMP / 2}n\n")
+        m = self._run(("d", "t"), waves, {out: load}, t1 + r / 2 + window, meas,
+                      f"{rs}->{out} {edge}, slew {slew} ns, load {load} pF", min(r / 50, engine.TMAX))
+        return {"d": m["d"] * 1e9, "t": m["t"] * 1e9, "c_rs": -m["q_rs"] / self.v * 1e12,
+                "c_sv": -m["q_sv"] / self.v * 1e12}
+
+    def retention_pulse(self, pin: str, slew: float) -> float:
+        """Shortest high pulse (50 % to 50 %) of SAVE that still writes the balloon over its
+        opposite value, or of RESTORE that still restores it over the opposite state: the
+        larger over both values."""
+        ret = self.cell.seq["retention"]
+        q = self._q_out().lower()
+        r = slew / engine.SLEW_FRACTION
+
+        def ok(level: int, w: float) -> bool:
+            if w < r:       # full-swing pulses only
+                return False
+            if pin == ret["save"]:      # balloon !level, flop level; pulse; flop !level; restore
+                setup, tp = self._stored(1 - level, level, 0.3)
+                tc = tp + r
+                after = {self.clk: (0, [Edge(tc + w + 1.0, 1, D_SLEW), Edge(tc + w + 1.6, 0, D_SLEW)]),
+                         self.d: (level, [Edge(tp - 0.2, 1 - level, D_SLEW)]),
+                         ret["restore"]: (0, [Edge(tc + w + 2.0, 1, D_SLEW), Edge(tc + w + 2.6, 0, D_SLEW)])}
+                waves = self._merge(self._reset_waves(0.3), setup, after)
+                waves[pin] = (0, waves[pin][1] + [Edge(tc, 1, slew), Edge(tc + w, 0, slew)])
+                end = tc + w + 4.0
+            else:                       # balloon level, flop !level; pulse
+                setup, tp = self._stored(level, 1 - level, 0.3)
+                tc = tp + r
+                waves = self._merge(self._reset_waves(0.3), setup)
+                waves[pin] = (0, [Edge(tc, 1, slew), Edge(tc + w, 0, slew)])
+                end = tc + w + 2.5
+            m = self._run(("qend",), waves, {}, end, f"meas tran qend find v({q}) at={end - 0.01}n\n",
+                          f"{pin} pulse {w:.4f} ns, slew {slew}, value {level}")
+            return abs(m["qend"] - level * self.v) < GLITCH * self.v
+        return max(self._bisect(lambda w, lv=lv: ok(lv, w), 0.0, r + 3.0) for lv in (0, 1))
 
     # --- constraints ------------------------------------------------------------------------
     def _q_out(self) -> str:
@@ -276,6 +382,34 @@ class Flop:
         return self._bisect(lambda t: self._close(level, t, d_slew, g_slew, False)["move"]
                             <= GLITCH * self.v, -far, far)
 
+    def _close_clear(self, tau: float, c_slew: float, g_slew: float, early: bool) -> dict[str, float]:
+        """A transparent latch with D = 1 and its clear held from the start: the clear released
+        tau before (early) or after the enable closes. Q at the end, and Q's largest rise."""
+        q = self._q_out().lower()
+        t_g = 3.5 + 2 * max(c_slew, g_slew) / engine.SLEW_FRACTION
+        t_c = t_g - tau if early else t_g + tau
+        end = t_g + 2.5 + 2 * max(c_slew, g_slew) / engine.SLEW_FRACTION
+        waves = {self.clk: (1, [Edge(t_g, 0, g_slew)]), self.d: (1, []),
+                 self.clr: (self.clr_on, [Edge(t_c, 1 - self.clr_on, c_slew)])}
+        meas = (f"meas tran qend find v({q}) at={end - 0.01}n\n"
+                f"meas tran qmax max v({q}) from={min(t_g, t_c) - 0.5}n to={end}n\n")
+        side = "before" if early else "after"
+        m = self._run(("qend", "qmax"), waves, {}, end, meas,
+                      f"clear released {side} closing by {tau:.4f} ns, {c_slew}/{g_slew} ns")
+        return {"end": m["qend"], "move": m["qmax"]}
+
+    def latch_recovery(self, pin: str, level: int, c_slew: float, g_slew: float) -> float:
+        """Latest clear release before the enable closes for which the latch still takes D."""
+        far = 1.0 + max(c_slew, g_slew) / engine.SLEW_FRACTION
+        return self._bisect(lambda t: abs(self._close_clear(t, c_slew, g_slew, True)["end"] - self.v)
+                            < GLITCH * self.v, -far, far)
+
+    def latch_removal(self, pin: str, level: int, c_slew: float, g_slew: float) -> float:
+        """Earliest clear release after the enable closes for which Q stays cleared."""
+        far = 1.0 + max(c_slew, g_slew) / engine.SLEW_FRACTION
+        return self._bisect(lambda t: self._close_clear(t, c_slew, g_slew, False)["move"]
+                            <= GLITCH * self.v, -far, far)
+
     def min_pulse(self, pin: str, high: bool, slew: float) -> float:
         """Shortest pulse (50 % to 50 %) of the clock (high or low) or of the clear that still
         sets the flop."""
@@ -294,12 +428,14 @@ class Flop:
                 waves = {self.clk: (1, [Edge(tc, 0, slew), Edge(tc + w, 1, slew)]),
                          self.d: (0, [Edge(tc - r / 2 - 0.1, 1, D_SLEW)])} | self._reset_waves(0.3)
                 want = 1
-            else:                             # Q = 1, a clear pulse must clear it
-                waves = {self.clk: (0, [Edge(0.6, 1, D_SLEW), Edge(0.9, 0, D_SLEW)]), self.d: (1, []),
-                         pin: (1 - self.clr_on, [Edge(tc + 0.5, self.clr_on, slew),
-                                                 Edge(tc + 0.5 + w, 1 - self.clr_on, slew)])}
+            else:                             # Q = 1 (set up, then settled), a clear pulse must clear it
+                t_p = SET_UP[1] + 1.5 + r
+                waves = {self.clk: (0, [Edge(SET_UP[0], 1, D_SLEW), Edge(SET_UP[1], 0, D_SLEW)]),
+                         self.d: (1, []),
+                         pin: (1 - self.clr_on, [Edge(t_p, self.clr_on, slew),
+                                                 Edge(t_p + w, 1 - self.clr_on, slew)])}
                 want = 0
-            end = tc + w + 2.5 + r
+            end = (tc if pin == self.clk else t_p) + w + 2.5 + r
             m = self._run(("qend",), waves, {}, end, f"meas tran qend find v({q}) at={end - 0.01}n\n",
                           f"{pin} {'high' if high else 'low'} pulse {w:.4f} ns, slew {slew}")
             return abs(m["qend"] - want * self.v) < GLITCH * self.v
@@ -310,8 +446,8 @@ class Flop:
         the state and runs to LEAK_END with a free step: some internal nodes of a flop hold
         their level only through leakage and take microseconds to settle."""
         q = self._q_out()
-        waves = {self.clk: (0, [Edge(0.6, 1, D_SLEW), Edge(0.9, 0, D_SLEW)]),
-                 self.d: (state, [Edge(1.2, d, D_SLEW)] if d != state else [])}
+        waves = {self.clk: (0, [Edge(SET_UP[0], 1, D_SLEW), Edge(SET_UP[1], 0, D_SLEW)]),
+                 self.d: (state, [Edge(SET_UP[1] + 0.3, d, D_SLEW)] if d != state else [])}
         waves |= self._reset_waves(0.3)
         pw = engine.powered(self.cell, self.corner)
         at = (0.5 * LEAK_END, 0.9 * LEAK_END)
@@ -361,14 +497,27 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
     for (d, s), v in zip(states, leaks):
         w = [f"!{f.clk}", f.d if d else f"!{f.d}"]
         w += [f.clr if not f.clr_on else f"!{f.clr}"] if f.clr else []
+        w += [pin if val else f"!{pin}" for pin, val in f.held.items()]
         w += [f"{f._q_out()}" if s else f"!{f._q_out()}"] + ([f"!{qn}" if s else qn] if qn else [])
         g.add("leakage_power", value=v, when="&".join(w))
     if f.latch:
         ff = g.add("latch", *cell.seq["state"], enable=f.clk, data_in=f.d)
     else:
         ff = g.add("ff", *cell.seq["state"], clocked_on=f.clk, next_state=f.d)
-    if f.clr:
-        ff.set("clear", f.clr if f.clr_on else f"!{f.clr}")
+    ret = cell.seq.get("retention")
+    clear = [f.clr if f.clr_on else f"!{f.clr}"] if f.clr else []
+    if ret:     # the balloon's restore presets or clears the state (Yosys PR 5496's model)
+        b = ret["pin"]
+        clear.append(f"({ret['restore']} * !{b})")
+        ff.set("preset", f"({ret['restore']} * {b})")
+        ff.set("clear_preset_var1", "L").set("clear_preset_var2", "H")
+    if clear:
+        ff.set("clear", " + ".join(clear))
+    if ret:     # the balloon, and the internal pin that shows it: OpenSTA takes only pins in
+        # a sequential group's expressions, Yosys pins and state names alike
+        g.add("latch", *ret["state"], enable=ret["save"], data_in=f._q_out())
+        g.add("pin", ret["pin"], direction="internal", function=ret["state"][0],
+              related_power_pin=ret["power"], related_ground_pin="VSS")
     # clock pin
     ck = g.add("pin", f.clk, direction="input", clock=True, **related)
     mpw = ck.add("timing", related_pin=f.clk, timing_type="min_pulse_width")
@@ -390,17 +539,22 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
     if f.clr:
         cp = g.add("pin", f.clr, direction="input", **related)
         release = "rise_constraint" if not f.clr_on else "fall_constraint"
-        for kind, fn in (("recovery_rising", f.setup), ("removal_rising", f.hold)):
+        for kind, fn in ((("recovery_falling", f.latch_recovery), ("removal_falling", f.latch_removal))
+                         if f.latch else (("recovery_rising", f.setup), ("removal_rising", f.hold))):
             t = cp.add("timing", related_pin=f.clk, timing_type=kind)
             vals = _map(fn, [(f.clr, 1, a, b) for a, b in grid], f"{cell.name} {kind}")
             _table(t, release, c_tmpl, cslews, cslews, _square(vals))
         t = cp.add("timing", related_pin=f.clr, timing_type="min_pulse_width")
         _table(t, "fall_constraint" if not f.clr_on else "rise_constraint", "mpw_4", cslews, None,
                [_map(f.min_pulse, [(f.clr, False, s) for s in cslews], f"{cell.name} {f.clr} pulse")])
-    for pin in cell.seq.get("hold", {}):
-        g.add("pin", pin, direction="input", **related)
+    held = {pin: g.add("pin", pin, direction="input", **related) for pin in cell.seq.get("hold", {})}
+    if ret:     # SAVE and RESTORE: the shortest pulse that writes (restores) over the opposite value
+        for pin in (ret["save"], ret["restore"]):
+            t = held[pin].add("timing", related_pin=pin, timing_type="min_pulse_width")
+            _table(t, "rise_constraint", "mpw_4", cslews, None,
+                   [_map(f.retention_pulse, [(pin, s_) for s_ in cslews], f"{cell.name} {pin} pulse")])
     # outputs
-    clk_caps, d_caps, clr_caps = [], [], []
+    clk_caps, d_caps, clr_caps, rs_caps, sv_caps = [], [], [], [], []
     for out, func in cell.outputs.items():
         po = g.add("pin", out, direction="output", function=func, **related)
         po.set("power_down_function", cell.power_down)
@@ -417,7 +571,8 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
         for k in ("rise_power", "fall_power"):
             _table(ip, k, e_tmpl, slews, loads, rows(k))
         if f.latch:         # transparent: D to Q with the enable held open
-            arc = engine.Arc(f.d, out, f.q[out], ((f.clk, 1),) + tuple(f.held.items()))
+            off = ((f.clr, 1 - f.clr_on),) if f.clr else ()     # its clear held off, not floating
+            arc = engine.Arc(f.d, out, f.q[out], ((f.clk, 1),) + off + tuple(f.held.items()))
             dpts = _map(lambda s_, c_: engine.point(cell, arc, f.corner, s_, c_, f.source),
                         [(s_, c_) for s_ in slews for c_ in loads], f"{cell.name} {f.d}->{out}")
             t = po.add("timing", related_pin=f.d,
@@ -435,6 +590,20 @@ def cell_group(f: Flop, g: Group, slews=engine.SLEWS, loads=None, cslews=CONSTRA
             for k in (f"cell_{edge}", f"{edge}_transition"):
                 _table(t, k, d_tmpl, slews, loads,
                        [[cpts[i * len(loads) + j][k] for j in range(len(loads))] for i in range(len(slews))])
+        if ret:     # RESTORE to Q: a preset where the balloon holds 1, a clear where it holds 0
+            rpts = _map(f.restore_to_q, [(out, s_, c_) for s_ in slews for c_ in loads],
+                        f"{cell.name} {ret['restore']}->{out}")
+            rs_caps += [p["restore_capacitance"] for p in rpts]
+            sv_caps += [p["save_capacitance"] for p in rpts]
+            for kind, edge in (("preset", "rise"), ("clear", "fall")):
+                t = po.add("timing", related_pin=ret["restore"], timing_type=kind,
+                           timing_sense="positive_unate" if edge == "rise" else "negative_unate")
+                for k in (f"cell_{edge}", f"{edge}_transition"):
+                    _table(t, k, d_tmpl, slews, loads, [[rpts[i * len(loads) + j][k] for j in range(len(loads))]
+                                                        for i in range(len(slews))])
+    if ret:
+        held[ret["restore"]].set("capacitance", sum(rs_caps) / len(rs_caps))
+        held[ret["save"]].set("capacitance", sum(sv_caps) / len(sv_caps))
     for pin, caps in ((ck, clk_caps), (dp, d_caps)) + (((cp, clr_caps),) if f.clr else ()):
         pin.set("capacitance", sum(caps) / len(caps))
     return g

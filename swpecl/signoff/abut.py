@@ -1,13 +1,19 @@
-"""Abutment: every cell beside every cell, in R0 and MY, in R0 and MX rows; rows in LVS.
+"""Abutment: every support cell beside every support cell, every other cell beside every
+support cell and itself, in R0 and MY, in R0 and MX rows; empty cells in row LVS.
 
-    python -m swpecl.signoff.abut [--drc] [--lvs]
+    python -m swpecl.signoff.abut [--drc] [--lvs] [CELL ...]
 
-DRC: one layout, build/abut/rows.gds, of four stacked rows sharing rails. Each row is an
-Eulerian circuit of the complete directed graph on the cells (self-loops too), so every
-ordered pair (A, B), A == B included, stands side by side once a row:
+DRC of the support cells (families inverters, ties, fillers): one layout, build/abut/rows.gds,
+of four stacked rows sharing rails. Each row is an Eulerian circuit of the complete directed
+graph on the cells (self-loops too), so every ordered pair (A, B), A == B included, stands side
+by side once a row:
   row 0  R0 row, every cell R0          row 1  MX row, every cell MX+MY (R180)
   row 2  R0 row, cells alternate R0/MY  row 3  MX row, cells alternate MX/R180
 Rows 0/1 share the VDD rail, 1/2 the VSS rail, 2/3 the VDD rail. One kit DRC run.
+Every other cell P (build/abut/P.gds, one kit DRC run each, on all cores): the same four rows
+of P, P, S1, P, S2, ..., P, Sk, P over the k support cells, so P meets itself and stands on
+either side of each support cell in every orientation pair. (An Euler circuit over all cells
+would be k^2 wide in the biggest cells; the support cells are what a row is filled with.)
 
 LVS: the kit compares nothing for a cell without devices, so each filler and TAP is
 checked in a row where an INV_X1's body and rails reach a TAP only through it:
@@ -24,7 +30,7 @@ import klayout.db as kdb
 
 from swpecl import BUILD, ROOT
 from swpecl.cells import CELLS
-from swpecl.signoff.common import Result, SIGNOFF, exit_code, jobs, need_kit, parallel, timed
+from swpecl.signoff.common import Result, SIGNOFF, exit_code, need_kit, parallel, timed
 from swpecl.signoff.drc import kit_drc
 from swpecl.signoff.lvs import has_devices, kit_lvs
 from swpecl.util import write_atomic
@@ -89,13 +95,26 @@ def place_row(top: kdb.Cell, ly: kdb.Layout, cells: dict, seq: list[str], r: int
         x += w
 
 
-def rows_gds(names: list[str]) -> Path:
-    ly, cells = load_cells(names)
+def support_cells() -> list[str]:
+    return [n for n, c in CELLS.items() if c.is_support]
+
+
+def neighbour_sequence(cell: str, support: list[str]) -> list[str]:
+    """cell, cell, S1, cell, S2, ..., cell, Sk, cell."""
+    seq = [cell, cell]
+    for s in support:
+        seq += [s, cell]
+    return seq
+
+
+def rows_gds(names: list[str], seq: list[str] | None = None, path: Path | None = None) -> Path:
+    """Four stacked rows of seq (default: the Euler circuit of names) in a new layout."""
+    ly, cells = load_cells(set(names))
     top = ly.create_cell("ABUT_ROWS")
-    seq = euler_sequence(names)
+    seq = seq or euler_sequence(names)
     for r in range(4):
         place_row(top, ly, cells, seq, r)
-    path = OUT / "rows.gds"
+    path = path or OUT / "rows.gds"
     write_gds(ly, path)
     return path
 
@@ -183,21 +202,29 @@ def check_row_lvs(dut: str) -> Result:
     return timed(go, dut, "abut_lvs")
 
 
-def check_rows_drc() -> Result:
+def check_rows_drc(cell: str = "ROWS") -> Result:
+    """The support cells' Euler rows (cell "ROWS"), or cell beside every support cell."""
     def go():
-        gds = rows_gds(list(CELLS))
-        return kit_drc(gds, "ABUT_ROWS", SIGNOFF / "abut_drc" / "rows", mp=jobs())
-    return timed(go, "ROWS", "abut_drc")
+        support = support_cells()
+        if cell == "ROWS":
+            gds = rows_gds(support)
+        else:
+            gds = rows_gds(support + [cell], neighbour_sequence(cell, support), OUT / f"{cell}.gds")
+        return kit_drc(gds, "ABUT_ROWS", SIGNOFF / "abut_drc" / cell, mp=1)
+    return timed(go, cell, "abut_drc")
 
 
 def main(argv: list[str]) -> int:
     need_kit()
-    which = set(argv) or {"--drc", "--lvs"}
+    which = {a for a in argv if a.startswith("--")} or {"--drc", "--lvs"}
+    names = [a for a in argv if not a.startswith("--")]
+    others = [n for n in CELLS if n not in support_cells()]
     results = []
     if "--lvs" in which:
-        results += parallel(empty_cells(), check_row_lvs, "rowlvs")
+        results += parallel([n for n in empty_cells() if not names or n in names], check_row_lvs, "rowlvs")
     if "--drc" in which:
-        results += parallel(["ROWS"], lambda _: check_rows_drc(), "rowdrc")
+        todo = ["ROWS"] + others if not names else [n if n in others else "ROWS" for n in names]
+        results += parallel(sorted(set(todo), key=todo.index), check_rows_drc, "rowdrc")
     return exit_code(results) if results else 0
 
 

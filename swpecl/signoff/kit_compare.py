@@ -47,7 +47,7 @@ def measure(job):
 
 def table() -> str:
     ours_area, kit_area = lef_areas(LEF), lef_areas(KIT_LEF)
-    pairs = [(c.name, c.kit_equivalent) for c in CELLS.values() if c.kit_equivalent]
+    pairs = [(c.name, c.kit_equivalent) for c in CELLS.values() if c.kit_equivalent and c.is_support]
     jobs_ = [(o, k, s) for o, k in pairs for s in SOURCES]
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         res = dict(pool.map(measure, jobs_))
@@ -74,7 +74,11 @@ def liberty_table() -> str:
         for c in CELLS.values():
             if not c.kit_equivalent:
                 continue
-            for g in (kit.one("cell", c.kit_equivalent), ours.one("cell", c.name)):
+            for name, g in ((c.kit_equivalent, kit.one("cell", c.kit_equivalent)),
+                            (c.name, ours.one("cell", c.name))):
+                if g is None:
+                    rows.append(f"| {corner.name} | {name} | not in the Liberty: run make char | | | | |")
+                    continue
                 if g.sub("pin") and any(p.one("timing") for p in g.sub("pin")):
                     f = nldm.fo4(g, corner.vdd)
                     timing = f"{f['cin'] * 1e3:.2f} | {f['delay'] * 1e3:.1f} | {f['energy'] * 1e3:.2f}"
@@ -99,7 +103,9 @@ Ours: `lib/liberty/swpecl_<corner>.lib` (`make char`, extracted netlists, see
 rise and fall) into 4 x Cin with the input slew the cell itself makes into that load; energy
 per transition = mean internal energy at that point plus 1/2 C V^2 of the load; leakage =
 `cell_leakage_power` (mean over input states). Corners: typ = mos_tt 25 C 1.20 V,
-slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
+slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V. The always-on cells (AOBUF, ISOLO,
+ISOHI, on VDDAO) stand next to the kit's nearest logic cell here (the kit has no always-on
+cells); the bench below takes the support cells only.
 
 {liberty_table()}
 

@@ -7,6 +7,7 @@ capacitors; benches bind its ports by name (kpex orders them its own way).
 """
 from __future__ import annotations
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -24,6 +25,35 @@ def kpex() -> str:
     return str(venv_bin) if venv_bin.exists() else need("kpex", "run make venv (klayout-pex)")
 
 
+ANON = re.compile(r"\\\$\d+")       # kpex's name of an unnamed net: \$12
+
+
+def canonical(text: str) -> str:
+    """The netlist with what changes from run to run taken out, so that an unchanged layout
+    gives the same file and the benches and the characterizer, cached by netlist text, resume
+    after a re-extraction: kpex's "Date:" line, and its numbering of unnamed nets (\\$4 one run,
+    \\$9 the next). Unnamed nets are renumbered in order of first use by the devices (whose
+    order is stable), then by their coupling; coupling capacitors are sorted and renumbered."""
+    lines = [ln for ln in text.splitlines() if not re.match(r"\*+\s+Date:", ln)]
+    caps = [ln.split() for ln in lines if ln.startswith("Cext")]
+    rest = [ln for ln in lines if not ln.startswith("Cext")]
+    names: dict[str, str] = {}
+    for ln in rest:
+        for tok in ANON.findall(ln):
+            names.setdefault(tok, f"\\${len(names) + 1}")
+    loose = sorted({t for c in caps for t in c[1:3] if ANON.fullmatch(t) and t not in names},
+                   key=lambda t: sorted((names.get(o, ""), c[3]) for c in caps if t in c[1:3]
+                                        for o in c[1:3] if o != t))
+    for tok in loose:
+        names[tok] = f"\\${len(names) + 1}"
+    ren = lambda t: names.get(t, t)  # noqa: E731
+    body = sorted((*sorted((ren(c[1]), ren(c[2]))), c[3]) for c in caps)
+    cext = [f"Cext_{i} {a} {b} {v}" for i, (a, b, v) in enumerate(body)]
+    out = [ANON.sub(lambda m: names[m.group(0)], ln) for ln in rest]
+    end = next((i for i, ln in enumerate(out) if ln.startswith(".ENDS")), len(out))
+    return "\n".join(out[:end] + cext + out[end:]) + "\n"
+
+
 def extract(name: str, gds: Path, cdl: Path, out: Path) -> tuple[bool, str, str]:
     if not gds.exists():
         return False, f"{gds} missing: run make build", ""
@@ -35,7 +65,7 @@ def extract(name: str, gds: Path, cdl: Path, out: Path) -> tuple[bool, str, str]
     found = sorted(work.glob("*/*_k25d_pex_netlist.spice"))
     if rc != 0 or not found:
         return False, f"kpex exit {rc}, no netlist (see {work.with_suffix('.log')})", show(cmd)
-    text = found[0].read_text()
+    text = canonical(found[0].read_text())
     caps = sum(1 for ln in text.splitlines() if ln.startswith("Cext"))
     devs = sum(1 for ln in text.splitlines() if ln.startswith("X"))
     write_atomic(out, text)

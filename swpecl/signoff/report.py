@@ -20,7 +20,9 @@ OUT = ROOT / "reports" / "signoff.md"
 SPEED = ROOT / "reports" / "speed.json"
 README = ROOT / "README.md"
 STEPS = [("drc", "kit DRC"), ("lvs", "kit LVS"), ("rules", "project deck"),
-         ("abut_lvs", "row LVS"), ("pex", "extraction"), ("bench", "extracted bench")]
+         ("abut_lvs", "row LVS"), ("abut_drc", "beside every support cell"), ("pex", "extraction"),
+         ("bench", "extracted bench"), ("isolation", "isolation bench"), ("shifters", "3.3 V bench"),
+         ("retention", "retention bench")]
 
 
 def mark(step: str, cell: str) -> str:
@@ -35,8 +37,6 @@ def command(step: str, cell: str) -> str:
     r = load(step, cell)
     if not (r and r.command):
         return ""
-    if cell == "ROWS":                       # the one run split over the cores
-        return re.sub(r"--mp=\d+", "--mp=$JOBS", r.command)
     return r.command.replace(cell, "<CELL>")
 
 
@@ -67,8 +67,8 @@ def abut_line() -> str:
 
 def commands() -> str:
     lines = []
-    for step, title in STEPS + [("abut_drc", "abutment rows DRC")]:
-        for name in list(CELLS) + ["ROWS"]:
+    for step, title in STEPS:
+        for name in ["ROWS"] + list(CELLS):
             c = command(step, name)
             if c:
                 lines.append(f"- {title}: `{c}`")

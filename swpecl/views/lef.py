@@ -22,7 +22,8 @@ from tech import row as T
 OUT = ROOT / "lib" / "lef" / "swpecl.lef"
 METALS = [("Metal1", (8, 0), (8, 25)), ("Metal2", (10, 0), (10, 25)), ("Metal3", (30, 0), (30, 25))]
 POWER = {"VDD": "POWER", "VPB": "POWER", "VDDAO": "POWER", "VDDH": "POWER",
-         "VSS": "GROUND", "VNB": "GROUND", "VSSAO": "GROUND"}
+         "VSS": "GROUND", "VNB": "GROUND", "VSSAO": "GROUND",
+         "VDDH_SW": "POWER"}
 
 
 def fmt(v: int) -> str:
@@ -43,6 +44,7 @@ class Nets:
     def __init__(self, gds: Path, name: str):
         ly = kdb.Layout()
         ly.read(str(gds))
+        self.layout = ly        # the flat regions below read it lazily: keep it alive (OBS)
         top = ly.cell(name)
         self.bbox = top.bbox_per_layer(ly.layer(189, 4))
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))

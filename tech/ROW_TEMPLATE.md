@@ -122,8 +122,9 @@ row over the VDD rail; VSSAO is a Metal2 pin bar.
 | GM_WP | 0.8 | PMOS width: two contacts a column |
 | GM_N_ACTIV | 0.75, 1.23 | NMOS Activ (gate-pad contact + Cnt.e below it) |
 | GM_P_ACTIV | 3.49, 4.29 | PMOS Activ, the mirror |
-| GM_N_ACTIV_HV | 0.76, 1.21 | HV NMOS Activ: ThickGateOx 0.34 over the gate ends (TGO.c), 0.27 clear of the rings (TGO.b) |
-| GM_P_ACTIV_HV | 3.51, 4.28 | HV PMOS Activ, the same |
+| GM_HV_RAIL | 0.77 | HV Activ from its rail: ThickGateOx 0.34 over the gate ends (TGO.c) and 0.43 from the rail, so HV rows sharing a rail keep 0.86 (TGO.e) |
+| GM_N_ACTIV_HV | 0.77, 1.21 | HV NMOS Activ (W 0.44): ThickGateOx 0.27 clear of the ptap mid leg (TGO.b) |
+| GM_P_ACTIV_HV | 3.51, 4.27 | HV PMOS Activ (W 0.76), the mirror |
 | GM_ROW_N | 1.505 | router row above the NMOS: a Via1 pad keeps M1.b to the ptap islands |
 | GM_ROW_P | 3.215 | router row below the PMOS |
 | GM_ROWS | 0.505, 0.99, 1.505, 2.02, 2.6, 3.215, 3.89, 4.535 | router rows: N pad, N device, N row, two mid rows (Metal1 only at odd columns), P row, P device, P pad |
@@ -172,5 +173,9 @@ Because no ordinary cell ties its body to a rail:
 - Header-gated rows (LV headers): the Metal1 VDD rail is the virtual supply; the header
   ties VPB to VDDAO (Metal3, always on), so the row's NWell never collapses and always-on
   cells (AOBUF, balloon latches) can sit in the same well. No TAP in such a row either.
-- HV headers (VDDH) need their own NWell at 3.3 V, 1.8 um (NW.b1) from the row's VPB well:
-  they stand in rows of their own or end a row segment.
+- HV rows (HEADER_HV, LSHV): their NWell is at VDDH (3.3 V), 1.8 um (NW.b1) from any 1.2 V
+  well, so they stand in rows of their own holding only HV cells and FILLn: no TAP and no LV
+  cell. An HV row may share its VSS rail with an LV row (the flip puts the P-wells together)
+  but never its VDD rail (the NWells would merge). The row needs the VDDAO stripe (SLEEP
+  drivers and the LSHV input side) and both VDDH stripes, VDDH in and VDDH_SW out (the
+  header's output is a Metal1 pin on the row's VDD rail position).
