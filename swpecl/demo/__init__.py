@@ -1,0 +1,1 @@
+"""The issue-7 demonstrator: ORFS platform and blocks made of swpecl cells."""
