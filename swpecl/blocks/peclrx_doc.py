@@ -214,14 +214,15 @@ def report(tt: dict, pvt: dict, sch: dict, missing: list[str]) -> str:
         if missing:
             L += ["", f"Not measured yet (the run was stopped before them): {', '.join(missing)}."]
         bad = [n for n, m in pvt.items() if not resolves(m)]
-        L += ["", "150 mV at 1.2 Gb/s: " + ("resolves at every condition." if not bad else
+        every = "every condition" if not missing else f"each of the {len(pvt)} conditions measured"
+        L += ["", "150 mV at 1.2 Gb/s: " + (f"resolves at {every}." if not bad else
                                              f"fails at {', '.join(bad)}."), ""]
     else:
         L += ["", f"PVT: not run yet (`{CMD} --pvt`).", ""]
     L += ["## Hysteresis against the paper", "",
           f"Paper: 50-100 mV by design (positive feedback M5/M6). Measured here: {hysteresis_mv(tt)} mV at "
-          "tt 25 °C 3.3 V" + (f", {spread_of(pvt).get('hysteresis, slow ramp of INP-INN (mV)', '')} mV over PVT"
-                              if pvt else "") +
+          "tt 25 °C 3.3 V" + (f", {spread_of(pvt).get('hysteresis, slow ramp of INP-INN (mV)', '')} mV over "
+                              + ("PVT" if not missing else "the PVT conditions measured") if pvt else "") +
           ". The test suite removes M5U and M5D from a copy of the extracted netlist and checks that the "
           "measured hysteresis changes (tests/test_peclrx.py).", ""]
     return "\n".join(L)

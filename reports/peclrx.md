@@ -45,8 +45,19 @@ Commands (from the repository root): `PYTHONPATH=. PDK_ROOT=/opt/pdk PDK=ihp-sg1
 | single-ended: reference on INN (V below VDDH); I(VDDH) (mA) | 1.309; 2.48 |
 | input capacitance INP / INN / EN / SE (fF) | 163.9 / 115.9 / 25.8 / 19.6 |
 
-PVT: not run yet (`PYTHONPATH=. PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 .venv/bin/python -m swpecl.blocks.peclrx_bench --pvt`).
+## PVT (extracted)
+
+Resolution in mV at VCM = VDDH-2.00 / -1.33 / -0.50 V; 150 mV: PRBS7 at 1.2 Gb/s read without error; DCE at 150 mV 600 MHz; toggle in GHz; currents with EN = 1 (static) and EN = 0 (standby).
+
+| condition | resolution (mV) | 150 mV | DCE (%) | hyst. (mV) | toggle diff / SE | delay r/f 100K (ps) | I(VDDH) (mA) | standby (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25C_3p3V | 94 / 94 / fails at 400 | yes | 0.9 | 45.5 | 2.03 / 0.94 | 575 / 536 | 2.75 | 0.34 |
+| tt_m40C_3p0V | 94 / 84 / fails at 400 | yes | 0.2 | 50.6 | 2.12 / 0.24 | 591 / 541 | 2.53 | 0.05 |
+
+Not measured yet (the run was stopped before them): ff_125C_3p0V, ff_125C_3p6V, ff_25C_3p0V, ff_25C_3p6V, ff_m40C_3p0V, ff_m40C_3p6V, ss_125C_3p0V, ss_125C_3p6V, ss_25C_3p0V, ss_25C_3p6V, ss_m40C_3p0V, ss_m40C_3p6V, tt_125C_3p0V, tt_125C_3p6V, tt_25C_3p0V, tt_25C_3p6V, tt_m40C_3p6V.
+
+150 mV at 1.2 Gb/s: resolves at each of the 2 conditions measured.
 
 ## Hysteresis against the paper
 
-Paper: 50-100 mV by design (positive feedback M5/M6). Measured here: 45.5 mV at tt 25 °C 3.3 V. The test suite removes M5U and M5D from a copy of the extracted netlist and checks that the measured hysteresis changes (tests/test_peclrx.py).
+Paper: 50-100 mV by design (positive feedback M5/M6). Measured here: 45.5 mV at tt 25 °C 3.3 V, 45.5 .. 50.6 mV over the PVT conditions measured. The test suite removes M5U and M5D from a copy of the extracted netlist and checks that the measured hysteresis changes (tests/test_peclrx.py).
