@@ -4,6 +4,8 @@ import pytest
 from swpecl.cells import CELLS
 from swpecl.signoff.common import load
 from swpecl.signoff.lvs import has_devices
+from swpecl.signoff import isolation, retention, shifters, switches
+from swpecl.signoff.abut import support_cells
 from swpecl.signoff.bench import benched
 from swpecl import ROOT
 
@@ -11,7 +13,12 @@ from swpecl import ROOT
 def steps_for(name):
     cell = CELLS[name]
     lvs = "lvs" if has_devices(ROOT / "cdl" / f"{name}.cdl") else "abut_lvs"
-    return ["drc", "rules", lvs, "pex"] + (["bench"] if benched([cell]) else [])
+    return (["drc", "rules", lvs, "pex"] + (["bench"] if benched([cell]) else [])
+            + ([] if name in support_cells() else ["abut_drc"])
+            + (["isolation"] if isolation.applies(cell) else [])
+            + (["switches"] if switches.switch_cells([cell]) else [])
+            + (["shifters"] if shifters.hv_cells([cell]) else [])
+            + (["retention"] if retention.retention_cells([cell]) else []))
 
 
 @pytest.mark.parametrize("name", list(CELLS))
@@ -22,6 +29,20 @@ def test_cell_signed_off(name):
         assert r.ok, f"{name}: {step} failed: {r.detail}"
 
 
-def test_abutment_rows_drc_clean():
+def test_support_cells_abut_each_other_drc_clean():
     r = load("abut_drc", "ROWS")
     assert r is not None and r.ok, r.detail if r else "abutment DRC not run"
+
+
+def test_extracted_netlist_is_the_same_file_for_the_same_layout():
+    """kpex dates its netlist and numbers unnamed nets differently from run to run; canonical()
+    takes both out (the caches key on the text). Twin: a real change, the second stage's PMOS
+    gate on another net, must still show."""
+    from swpecl.signoff.pex import canonical
+    text = (ROOT / "tests" / "cases" / "kpex_inv_chain.spice").read_text()
+    one = text.format(date="2026-12-16 17:10:06", m=r"\$4", g=r"\$4", f=r"\$9")
+    two = text.format(date="2026-12-16 18:02:44", m=r"\$7", g=r"\$7", f=r"\$2")
+    assert one != two and canonical(one) == canonical(two)
+    assert "Date" not in canonical(one)
+    moved = text.format(date="2026-12-16 17:10:06", m=r"\$4", g=r"\$9", f=r"\$9")
+    assert canonical(moved) != canonical(one)

@@ -1,6 +1,7 @@
 """LEF and Verilog views: read by the tools, consistent with the CDL, the GDS and the cell list."""
 from __future__ import annotations
 
+import itertools
 import re
 import subprocess
 
@@ -9,6 +10,7 @@ import pytest
 
 from swpecl import BUILD
 from swpecl.cells import CELLS
+from swpecl.char.logic import evaluate
 from swpecl.signoff.common import KIT
 from swpecl.views.lef import OUT as LEF
 from swpecl.views.verilog import OUT as VLOG, cdl_ports
@@ -77,20 +79,21 @@ LOGIC = [c for c in CELLS.values() if c.outputs and not c.seq]    # flops: tests
 
 
 def truth_bench(vfile) -> str:
-    """Icarus run of every logic cell against its function in the cell list; the mismatches."""
-    lines = ["`timescale 1ns/10ps", "module tb;", "  reg A;"]
+    """Icarus run of every logic cell against its function in the cell list, at every input
+    combination (the function read by swpecl.char.logic, Liberty's precedence); the mismatches."""
+    lines = ["`timescale 1ns/10ps", "module tb;"]
     for c in LOGIC:
-        for o in c.outputs:
-            lines.append(f"  wire {c.name}_{o};")
-        ports = ", ".join([f".{i}(A)" for i in c.inputs] + [f".{o}({c.name}_{o})" for o in c.outputs])
+        lines += [f"  reg {c.name}_{i};" for i in c.inputs] + [f"  wire {c.name}_{o};" for o in c.outputs]
+        ports = ", ".join([f".{p}({c.name}_{p})" for p in c.inputs + tuple(c.outputs)])
         lines.append(f"  {c.name} u_{c.name} ({ports});")
     lines += ["  initial begin"]
-    for a in (0, 1):
-        lines.append(f"    A = {a}; #1;")
-        for c in LOGIC:
+    for c in LOGIC:
+        for combo in itertools.product((0, 1), repeat=len(c.inputs)):
+            vals = dict(zip(c.inputs, combo))
+            lines += [f"    {c.name}_{i} = {v};" for i, v in vals.items()] + ["    #1;"]
             for o, f in c.outputs.items():
-                want = {"!A": 1 - a, "A": a, "1": 1, "0": 0}[f]
-                lines.append(f'    if ({c.name}_{o} !== {want}) $display("MISMATCH {c.name}.{o} A={a}");')
+                at = " ".join(f"{i}={v}" for i, v in vals.items())
+                lines.append(f'    if ({c.name}_{o} !== {evaluate(f, vals)}) $display("MISMATCH {c.name}.{o} {at}");')
     lines += ['    $display("DONE");', "  end", "endmodule"]
     tb = BUILD / "tests" / "tb.v"
     tb.parent.mkdir(parents=True, exist_ok=True)

@@ -215,3 +215,359 @@ module FILL8 (
 `endif
 endmodule
 `endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// AOBUF_X2: Always-on buffer on VDDAO
+module AOBUF_X2 (A, Y
+`ifdef USE_POWER_PINS
+  , VDDAO, VDD, VSS, VPB, VNB
+`endif
+);
+  input A;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDDAO, VDD, VSS, VPB, VNB;
+`endif
+  buf (Y, A);
+  specify
+    (A => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// ISOLO_X1: Isolation, output 0 while ISO = 1, on VDDAO
+module ISOLO_X1 (A, ISO, Y
+`ifdef USE_POWER_PINS
+  , VDDAO, VDD, VSS, VPB, VNB
+`endif
+);
+  input A;
+  input ISO;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDDAO, VDD, VSS, VPB, VNB;
+`endif
+  assign Y = A&~ISO;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (ISO => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// ISOHI_X1: Isolation, output 1 while ISO = 1, on VDDAO
+module ISOHI_X1 (A, ISO, Y
+`ifdef USE_POWER_PINS
+  , VDDAO, VDD, VSS, VPB, VNB
+`endif
+);
+  input A;
+  input ISO;
+  output Y;
+`ifdef USE_POWER_PINS
+  inout VDDAO, VDD, VSS, VPB, VNB;
+`endif
+  assign Y = A|ISO;
+  specify
+    (A => Y) = (0.0, 0.0);
+    (ISO => Y) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// HEADER_LV_X2: Power-switch header (VDDAO -> virtual VDD), SLEEP = 1 off, ACK for daisy-chaining
+module HEADER_LV_X2 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDDAO, VDD, VSS
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDDAO, VDD, VSS;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// HEADER_LV_X4: Power-switch header (VDDAO -> virtual VDD), SLEEP = 1 off, ACK for daisy-chaining
+module HEADER_LV_X4 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDDAO, VDD, VSS
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDDAO, VDD, VSS;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// HEADER_LV_X8: Power-switch header (VDDAO -> virtual VDD), SLEEP = 1 off, ACK for daisy-chaining
+module HEADER_LV_X8 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDDAO, VDD, VSS
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDDAO, VDD, VSS;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// FOOTER_LV_X4: Power-switch footer (virtual VSS -> VSSAO), SLEEP = 1 off, ACK for daisy-chaining
+module FOOTER_LV_X4 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VSSAO
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VSSAO;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// LSHV_X1: Level shifter 1.2 V (VDDAO) -> 3.3 V (VDDH), no static current
+module LSHV_X1 (A, Z
+`ifdef USE_POWER_PINS
+  , VDDH, VDDAO, VDD, VSS
+`endif
+);
+  input A;
+  output Z;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDAO, VDD, VSS;
+`endif
+  buf (Z, A);
+  specify
+    (A => Z) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// HEADER_HV_X4: Power-switch header, 3.3 V (VDDH -> VDDH_SW), SLEEP = 1 off (1.2 V or 3.3 V), ACK (3.3 V) for daisy-chaining
+module HEADER_HV_X4 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDDH, VDDH_SW, VDDAO, VDD, VSS
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDH_SW, VDDAO, VDD, VSS;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// HEADER_HV_X8: Power-switch header, 3.3 V (VDDH -> VDDH_SW), SLEEP = 1 off (1.2 V or 3.3 V), ACK (3.3 V) for daisy-chaining
+module HEADER_HV_X8 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDDH, VDDH_SW, VDDAO, VDD, VSS
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDH_SW, VDDAO, VDD, VSS;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// HEADER_HV_X16: Power-switch header, 3.3 V (VDDH -> VDDH_SW), SLEEP = 1 off (1.2 V or 3.3 V), ACK (3.3 V) for daisy-chaining
+module HEADER_HV_X16 (SLEEP, ACK
+`ifdef USE_POWER_PINS
+  , VDDH, VDDH_SW, VDDAO, VDD, VSS
+`endif
+);
+  input SLEEP;
+  output ACK;
+`ifdef USE_POWER_PINS
+  inout VDDH, VDDH_SW, VDDAO, VDD, VSS;
+`endif
+  buf (ACK, SLEEP);
+  specify
+    (SLEEP => ACK) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// RDFFR_X1: D flip-flop, rising CLK, active-low RESET_B, balloon latch on VDDAO (SAVE, RESTORE)
+module RDFFR_X1 (CLK, D, RESET_B, SAVE, RESTORE, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VDDAO, VPB, VNB
+`endif
+);
+  input CLK;
+  input D;
+  input RESET_B;
+  input SAVE;
+  input RESTORE;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VDDAO, VPB, VNB;
+`endif
+  reg IQ;
+  reg BQ;      // the balloon: kept while VDD is off
+  always @(posedge CLK or negedge RESET_B or posedge RESTORE)
+    if (!RESET_B) IQ <= 1'b0;
+    else if (RESTORE) IQ <= BQ;
+    else IQ <= D;
+  always @* if (SAVE) BQ = IQ;
+  buf (Q, IQ);
+`ifdef USE_POWER_PINS
+  always @(VDD or VSS) if (VDD !== 1'b1 || VSS !== 1'b0) IQ = 1'bx;   // state lost
+  always @(VDDAO or VSS) if (VDDAO !== 1'b1 || VSS !== 1'b0) BQ = 1'bx;
+`endif
+  specify
+    (posedge CLK => (Q +: D)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (RESTORE => Q) = (0.0, 0.0);
+    $setuphold(posedge CLK, D, 0.0, 0.0);
+    $recrem(posedge RESET_B, posedge CLK, 0.0, 0.0);
+    $width(negedge RESET_B, 0.0);
+    $width(posedge CLK, 0.0);
+    $width(negedge CLK, 0.0);
+    $width(posedge SAVE, 0.0);
+    $width(posedge RESTORE, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// RDFFR_X2: D flip-flop, rising CLK, active-low RESET_B, balloon latch on VDDAO (SAVE, RESTORE)
+module RDFFR_X2 (CLK, D, RESET_B, SAVE, RESTORE, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VDDAO, VPB, VNB
+`endif
+);
+  input CLK;
+  input D;
+  input RESET_B;
+  input SAVE;
+  input RESTORE;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VDDAO, VPB, VNB;
+`endif
+  reg IQ;
+  reg BQ;      // the balloon: kept while VDD is off
+  always @(posedge CLK or negedge RESET_B or posedge RESTORE)
+    if (!RESET_B) IQ <= 1'b0;
+    else if (RESTORE) IQ <= BQ;
+    else IQ <= D;
+  always @* if (SAVE) BQ = IQ;
+  buf (Q, IQ);
+`ifdef USE_POWER_PINS
+  always @(VDD or VSS) if (VDD !== 1'b1 || VSS !== 1'b0) IQ = 1'bx;   // state lost
+  always @(VDDAO or VSS) if (VDDAO !== 1'b1 || VSS !== 1'b0) BQ = 1'bx;
+`endif
+  specify
+    (posedge CLK => (Q +: D)) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (RESTORE => Q) = (0.0, 0.0);
+    $setuphold(posedge CLK, D, 0.0, 0.0);
+    $recrem(posedge RESET_B, posedge CLK, 0.0, 0.0);
+    $width(negedge RESET_B, 0.0);
+    $width(posedge CLK, 0.0);
+    $width(negedge CLK, 0.0);
+    $width(posedge SAVE, 0.0);
+    $width(posedge RESTORE, 0.0);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// RLAT_X1: D latch, transparent while GATE = 1, active-low RESET_B, balloon latch on VDDAO (SAVE, RESTORE)
+module RLAT_X1 (GATE, D, RESET_B, SAVE, RESTORE, Q
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VDDAO, VPB, VNB
+`endif
+);
+  input GATE;
+  input D;
+  input RESET_B;
+  input SAVE;
+  input RESTORE;
+  output Q;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VDDAO, VPB, VNB;
+`endif
+  reg IQ;
+  reg BQ;      // the balloon: kept while VDD is off
+  always @*
+    if (!RESET_B) IQ = 1'b0;
+    else if (RESTORE) IQ = BQ;
+    else if (GATE) IQ = D;
+  always @* if (SAVE) BQ = IQ;
+  buf (Q, IQ);
+`ifdef USE_POWER_PINS
+  always @(VDD or VSS) if (VDD !== 1'b1 || VSS !== 1'b0) IQ = 1'bx;   // state lost
+  always @(VDDAO or VSS) if (VDDAO !== 1'b1 || VSS !== 1'b0) BQ = 1'bx;
+`endif
+  specify
+    (posedge GATE => (Q +: D)) = (0.0, 0.0);
+    (D => Q) = (0.0, 0.0);
+    (RESET_B => Q) = (0.0, 0.0);
+    (RESTORE => Q) = (0.0, 0.0);
+    $setuphold(negedge GATE, D, 0.0, 0.0);
+    $recrem(posedge RESET_B, negedge GATE, 0.0, 0.0);
+    $width(negedge RESET_B, 0.0);
+    $width(posedge GATE, 0.0);
+    $width(posedge SAVE, 0.0);
+    $width(posedge RESTORE, 0.0);
+  endspecify
+endmodule
+`endcelldefine

@@ -189,7 +189,7 @@ def run(deck: str, netlist: Path, need: tuple[str, ...] = (), fresh: bool = Fals
     if f.exists() and not fresh:
         vals = json.loads(f.read_text())
     else:
-        vals = sim.run(deck, f"char_{k}")
+        vals = sim.run(deck, f"char_{k}", timeout=3600)   # a flop deck can take minutes on a loaded host
         missing = [n for n in need if n not in vals] + ["a full run (aborted)"] * ("_aborted" in vals)
         if missing:
             vals = {"_failed": f"ngspice measured no {', '.join(missing)} in "

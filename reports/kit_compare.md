@@ -11,7 +11,9 @@ Ours: `lib/liberty/swpecl_<corner>.lib` (`make char`, extracted netlists, see
 rise and fall) into 4 x Cin with the input slew the cell itself makes into that load; energy
 per transition = mean internal energy at that point plus 1/2 C V^2 of the load; leakage =
 `cell_leakage_power` (mean over input states). Corners: typ = mos_tt 25 C 1.20 V,
-slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
+slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V. The always-on cells (AOBUF, ISOLO,
+ISOHI, on VDDAO) stand next to the kit's nearest logic cell here (the kit has no always-on
+cells); the bench below takes the support cells only.
 
 | corner | cell | area um2 | Cin fF | FO4 delay ps | energy/transition fJ | leakage pW |
 |---|---|---:|---:|---:|---:|---:|
@@ -29,6 +31,12 @@ slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
 | typ_1p20V_25C | TIEHI | 14.52 | - | - | - | 44.2 |
 | typ_1p20V_25C | sg13g2_tielo | 7.26 | - | - | - | 57.8 |
 | typ_1p20V_25C | TIELO | 14.52 | - | - | - | 44.2 |
+| typ_1p20V_25C | sg13g2_buf_2 | 9.07 | 2.62 | 78.5 | 17.27 | 181.5 |
+| typ_1p20V_25C | AOBUF_X2 | 24.19 | 3.42 | 114.3 | 19.89 | 115.0 |
+| typ_1p20V_25C | sg13g2_and2_1 | 9.07 | 2.54 | 99.6 | 13.47 | 137.6 |
+| typ_1p20V_25C | ISOLO_X1 | 33.87 | 3.34 | 159.2 | 16.64 | 129.9 |
+| typ_1p20V_25C | sg13g2_or2_1 | 9.07 | 2.47 | 113.7 | 13.98 | 114.9 |
+| typ_1p20V_25C | ISOHI_X1 | 29.03 | 3.30 | 164.7 | 16.51 | 71.5 |
 | slow_1p08V_125C | sg13g2_inv_1 | 5.44 | 2.70 | 96.6 | 7.65 | 306.5 |
 | slow_1p08V_125C | INV_X1 | 9.68 | 3.93 | 128.1 | 10.82 | 289.3 |
 | slow_1p08V_125C | sg13g2_inv_2 | 7.26 | 5.34 | 91.6 | 14.77 | 612.9 |
@@ -43,6 +51,12 @@ slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
 | slow_1p08V_125C | TIEHI | 14.52 | - | - | - | 10.0 |
 | slow_1p08V_125C | sg13g2_tielo | 7.26 | - | - | - | 12.6 |
 | slow_1p08V_125C | TIELO | 14.52 | - | - | - | 10.0 |
+| slow_1p08V_125C | sg13g2_buf_2 | 9.07 | 2.45 | 123.7 | 13.39 | 882.3 |
+| slow_1p08V_125C | AOBUF_X2 | 24.19 | 3.21 | 181.6 | 15.51 | 619.0 |
+| slow_1p08V_125C | sg13g2_and2_1 | 9.07 | 2.38 | 158.1 | 10.43 | 635.4 |
+| slow_1p08V_125C | ISOLO_X1 | 33.87 | 3.13 | 253.6 | 12.98 | 690.4 |
+| slow_1p08V_125C | sg13g2_or2_1 | 9.07 | 2.31 | 179.4 | 10.82 | 522.7 |
+| slow_1p08V_125C | ISOHI_X1 | 29.03 | 3.10 | 260.2 | 12.87 | 416.8 |
 | fast_1p32V_m40C | sg13g2_inv_1 | 5.44 | 3.06 | 40.8 | 12.74 | 118.5 |
 | fast_1p32V_m40C | INV_X1 | 9.68 | 4.47 | 55.9 | 18.17 | 49.9 |
 | fast_1p32V_m40C | sg13g2_inv_2 | 7.26 | 6.06 | 39.4 | 24.81 | 236.9 |
@@ -57,6 +71,12 @@ slow = mos_ss 125 C 1.08 V, fast = mos_ff -40 C 1.32 V.
 | fast_1p32V_m40C | TIEHI | 14.52 | - | - | - | 186.0 |
 | fast_1p32V_m40C | sg13g2_tielo | 7.26 | - | - | - | 246.5 |
 | fast_1p32V_m40C | TIELO | 14.52 | - | - | - | 186.0 |
+| fast_1p32V_m40C | sg13g2_buf_2 | 9.07 | 2.82 | 52.8 | 22.02 | 338.9 |
+| fast_1p32V_m40C | AOBUF_X2 | 24.19 | 3.62 | 74.8 | 25.02 | 181.6 |
+| fast_1p32V_m40C | sg13g2_and2_1 | 9.07 | 2.73 | 66.7 | 17.20 | 284.8 |
+| fast_1p32V_m40C | ISOLO_X1 | 33.87 | 3.54 | 104.8 | 21.01 | 214.9 |
+| fast_1p32V_m40C | sg13g2_or2_1 | 9.07 | 2.66 | 74.8 | 17.86 | 238.2 |
+| fast_1p32V_m40C | ISOHI_X1 | 29.03 | 3.51 | 107.3 | 20.88 | 111.2 |
 
 ## One bench at typ, three netlists
 

@@ -17,6 +17,20 @@ One page per cell, read from the committed Liberty.
 | [FILL2](FILL2.md) | Filler, 2 sites, tie rings only | 4.8384 |
 | [FILL4](FILL4.md) | Filler, 4 sites, tie rings only | 9.6768 |
 | [FILL8](FILL8.md) | Filler, 8 sites, tie rings only | 19.3536 |
+| [AOBUF_X2](AOBUF_X2.md) | Always-on buffer on VDDAO | 24.192 |
+| [ISOLO_X1](ISOLO_X1.md) | Isolation, output 0 while ISO = 1, on VDDAO | 33.8688 |
+| [ISOHI_X1](ISOHI_X1.md) | Isolation, output 1 while ISO = 1, on VDDAO | 29.0304 |
+| [HEADER_LV_X2](HEADER_LV_X2.md) | Power-switch header (VDDAO -> virtual VDD), SLEEP = 1 off, ACK for daisy-chaining | 87.0912 |
+| [HEADER_LV_X4](HEADER_LV_X4.md) | Power-switch header (VDDAO -> virtual VDD), SLEEP = 1 off, ACK for daisy-chaining | 135.475 |
+| [HEADER_LV_X8](HEADER_LV_X8.md) | Power-switch header (VDDAO -> virtual VDD), SLEEP = 1 off, ACK for daisy-chaining | 232.243 |
+| [FOOTER_LV_X4](FOOTER_LV_X4.md) | Power-switch footer (virtual VSS -> VSSAO), SLEEP = 1 off, ACK for daisy-chaining | 96.768 |
+| [LSHV_X1](LSHV_X1.md) | Level shifter 1.2 V (VDDAO) -> 3.3 V (VDDH), no static current | 130.637 |
+| [HEADER_HV_X4](HEADER_HV_X4.md) | Power-switch header, 3.3 V (VDDH -> VDDH_SW), SLEEP = 1 off (1.2 V or 3.3 V), ACK (3.3 V) for daisy-chaining | 174.182 |
+| [HEADER_HV_X8](HEADER_HV_X8.md) | Power-switch header, 3.3 V (VDDH -> VDDH_SW), SLEEP = 1 off (1.2 V or 3.3 V), ACK (3.3 V) for daisy-chaining | 222.566 |
+| [HEADER_HV_X16](HEADER_HV_X16.md) | Power-switch header, 3.3 V (VDDH -> VDDH_SW), SLEEP = 1 off (1.2 V or 3.3 V), ACK (3.3 V) for daisy-chaining | 319.334 |
+| [RDFFR_X1](RDFFR_X1.md) | D flip-flop, rising CLK, active-low RESET_B, balloon latch on VDDAO (SAVE, RESTORE) | 154.829 |
+| [RDFFR_X2](RDFFR_X2.md) | D flip-flop, rising CLK, active-low RESET_B, balloon latch on VDDAO (SAVE, RESTORE) | 164.506 |
+| [RLAT_X1](RLAT_X1.md) | D latch, transparent while GATE = 1, active-low RESET_B, balloon latch on VDDAO (SAVE, RESTORE) | 116.122 |
 
 ---
 
