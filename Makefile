@@ -23,9 +23,10 @@ SOURCES := $(wildcard swpecl/*.py swpecl/cells/*.py tech/*.py)
 VIEW_SRC := $(wildcard swpecl/views/*.py) $(wildcard cdl/*.cdl)
 SIGNOFF_SRC := $(wildcard swpecl/signoff/*.py) tech/swpecl_rules.drc
 
-.PHONY: all venv build views signoff drc lvs rules abut pex bench report test clean speed picture char datasheets char_speed
+.PHONY: all venv build views signoff drc lvs rules abut pex bench isolation switches shifters retention pvt report test clean speed picture char datasheets char_speed
 
-all: signoff
+# the row cells and the PECL blocks, each built and signed off
+all: signoff $(STAMP)/peclrx $(STAMP)/pecltx
 
 # --- Python 3.12 venv, pinned --------------------------------------------------------
 venv: $(VENV)/.ok
@@ -51,7 +52,7 @@ $(STAMP)/views: $(STAMP)/gds $(VIEW_SRC)
 	touch $@
 
 # --- sign-off: each step writes build/signoff/<step>/<CELL>.json -----------------------
-drc lvs rules pex bench: $(STAMP)/views
+drc lvs rules pex bench isolation switches shifters retention: $(STAMP)/views
 	$(PY) -m swpecl.signoff.$@ $(CELLS)
 
 abut: $(STAMP)/views
@@ -61,9 +62,9 @@ bench: pex
 
 # every step runs even after a failure, so the report shows them all; then fail
 signoff: $(STAMP)/signoff
-$(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl) $(wildcard lib/liberty/*.lib)
+$(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl) $(wildcard lib/liberty/swpecl_*.lib)
 	rc=0
-	for step in drc lvs rules abut pex bench kit_compare; do
+	for step in drc lvs rules abut pex bench isolation switches shifters retention kit_compare; do
 	  t=$$SECONDS; echo "== $$step"; $(PY) -m swpecl.signoff.$$step || rc=1
 	  echo "== $$step: $$((SECONDS - t)) s"
 	done
@@ -74,13 +75,26 @@ $(STAMP)/signoff: $(STAMP)/views $(SIGNOFF_SRC) $(wildcard cdl/*.cdl) $(wildcard
 report:
 	$(PY) -m swpecl.signoff.report
 
+# every MOS corner (tt/ss/ff) at -40/25/125 C, on the extracted netlists (cached, parallel)
+pvt: $(STAMP)/signoff $(STAMP)/peclrx $(STAMP)/pecltx
+	$(PY) -m swpecl.signoff.switches --pvt $(CELLS)
+	$(PY) -m swpecl.signoff.shifters --pvt $(CELLS)
+	$(PY) -m swpecl.signoff.retention --pvt $(CELLS)
+	$(PY) -m swpecl.signoff.pm_report
+	$(PY) -m swpecl.blocks.pecltx_bench pvt pvt_ext report
+	$(PY) -m swpecl.blocks.pecltx_doc
+	$(PY) -m swpecl.blocks.peclrx_bench --pvt
+	$(PY) -m swpecl.views.block PECLRX
+	$(PY) -m swpecl.blocks.peclrx_doc
+
 # --- characterization: lib/liberty/swpecl_<corner>.lib from the extracted netlists ------------
 char: $(STAMP)/signoff
 	$(PY) -m swpecl.char
-	$(PY) -m swpecl.char.lint lib/liberty/*.lib
+	$(PY) -m swpecl.char.lint lib/liberty/swpecl_*.lib
 	$(PY) -m swpecl.char.kit_inv
 	$(PY) -m swpecl.char.kit_dff
 	$(PY) -m swpecl.signoff.kit_compare
+	$(PY) -m swpecl.signoff.pm_report
 	$(PY) -m swpecl.char.datasheet
 
 # our characterizer next to CharLib (PyPI charlib, in a venv of its own under build/)
@@ -94,7 +108,39 @@ char_speed: $(STAMP)/signoff
 datasheets: $(STAMP)/gds
 	$(PY) -m swpecl.char.datasheet $(CELLS)
 
-test: $(STAMP)/signoff
+# --- PECL transmitter (issue 5): PECLTX and BIASREP blocks (GDS, kit DRC/LVS, kpex, views,
+# datasheets), benches on the schematic and the extracted netlists: reports/pecltx*.md -------
+.PHONY: pecltx mc
+PECLTX_SRC := cdl/PECLTX.cdl cdl/BIASREP.cdl cdl/R_TR.cdl swpecl/blocks/pecltx.py \
+	swpecl/blocks/biasrep.py swpecl/blocks/r_tr.py swpecl/blocks/__init__.py swpecl/blocks/signoff.py
+$(STAMP)/pecltx: $(VENV)/.ok $(PECLTX_SRC)
+	$(PY) -m swpecl.blocks.signoff BIASREP PECLTX
+	$(PY) -m swpecl.blocks.pecltx_bench pins
+	$(PY) -m swpecl.blocks.pecltx_doc
+	mkdir -p $(STAMP) && touch $@
+
+pecltx: $(STAMP)/pecltx
+	$(PY) -m swpecl.blocks.pecltx_bench all
+	$(PY) -m swpecl.blocks.pecltx_doc
+	$(PY) -m swpecl.blocks.r_tr
+	$(PY) -m swpecl.blocks.term50
+
+mc: $(VENV)/.ok
+	$(PY) -m swpecl.blocks.pecltx_bench mc report
+
+# --- PECL receiver block (issue 6): GDS, kit DRC/LVS, kpex, tt benches, views, datasheet -----
+.PHONY: peclrx
+PECLRX_SRC := cdl/PECLRX.cdl $(wildcard swpecl/blocks/peclrx*.py) swpecl/blocks/__init__.py \
+	swpecl/blocks/signoff.py swpecl/views/block.py
+peclrx: $(STAMP)/peclrx
+$(STAMP)/peclrx: $(VENV)/.ok $(PECLRX_SRC)
+	$(PY) -m swpecl.blocks.signoff PECLRX
+	$(PY) -m swpecl.blocks.peclrx_bench
+	$(PY) -m swpecl.views.block PECLRX
+	$(PY) -m swpecl.blocks.peclrx_doc
+	mkdir -p $(STAMP) && touch $@
+
+test: $(STAMP)/signoff $(STAMP)/peclrx $(STAMP)/pecltx
 	$(PY) -m pytest -q tests
 
 # 2-core figure for reports/signoff.md: the whole `make` with a warm venv
@@ -106,6 +152,21 @@ speed: $(VENV)/.ok
 
 picture: $(STAMP)/gds
 	for c in $$($(PY) -c "from swpecl.cells import CELLS; print(*CELLS)"); do $(PY) -m swpecl.views.picture $$c; done
+
+# --- issue 7 groundwork: the ORFS platform of our cells, proven on a routed smoke block ------
+# build/demo/platform, build/demo/smoke (ORFS, kit DRC/LVS, OpenSTA), reports/demo_smoke.md
+.PHONY: demo-smoke
+demo-smoke: $(STAMP)/views
+	$(PY) -m swpecl.demo.platform
+	$(PY) -m swpecl.demo.smoke
+
+# --- issue 7: the demonstrator block (demo/): routed, signed off, simulated, reports/demo.md ----
+.PHONY: demo
+demo: $(STAMP)/views $(STAMP)/peclrx
+	$(PY) -m swpecl.demo.platform
+	$(PY) -m swpecl.demo.block
+	$(PY) -m swpecl.demo.sim
+	$(PY) -m swpecl.demo.doc
 
 clean:
 	rm -rf build

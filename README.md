@@ -2,14 +2,15 @@
 
 A PECL-level I/O and power-management cell kit for IHP SG13G2 (the open kit under
 `PDK_ROOT`): a 12-track row (site 0.48 x 5.04 um) with a tie ring in every cell and
-always-on (VDDAO) and 3.3 V (VDDH) supplies on their own Metal3 tracks, support cells,
-and, in later releases, PECL blocks re-sized from Boni (JSSC 2001), power switches,
-retention and isolation cells.
+always-on (VDDAO) and 3.3 V (VDDH) supplies on their own Metal3 tracks: support cells,
+power-management cells (LV and HV headers, a footer, retention flops and latch, isolation,
+always-on buffer, a 1.2 V -> 3.3 V level shifter) and the PECL blocks re-sized from Boni
+(JSSC 2001) as LEF blocks (PECLRX, PECLTX, BIASREP; R_TR and TERM50 as cells of their own).
 
 ## Set up and test (a fresh machine)
 
 ```
-make          # Python 3.12 venv, layouts, views, sign-off with the kit's decks
+make          # Python 3.12 venv, layouts, views, sign-off with the kit's decks (cells and blocks)
 make test     # sign-off, then the test suite (damaged copies must fail)
 ```
 
@@ -23,10 +24,16 @@ limits a step to some cells.
 | `make build` | `build/gds/<CELL>.gds` (top cell `<CELL>`), `build/swpecl.gds` |
 | `make views` | `lib/lef/swpecl.lef`, `lib/verilog/swpecl.v` |
 | `make drc lvs rules abut pex bench` | one sign-off step |
+| `make isolation switches shifters retention` | one power-management bench (tt 25 C, extracted) |
+| `make pvt` | the power-management benches, PECLTX and PECLRX at every MOS corner and -40/25/125 C: `reports/{switches,shifters,retention,pm_cells,pecltx,peclrx}.md` |
+| `make mc` | PECLTX Monte Carlo, `reports/pecltx_mc.md` |
+| `make pecltx` / `make peclrx` | the PECL transmitter benches / the receiver block (GDS, kit DRC/LVS, kpex, benches, views, datasheet) |
 | `make char` | `lib/liberty/swpecl_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` from ngspice on the extracted netlists (resumable, cached in `build/char/`), lint, `reports/kit_inv1.md`, `reports/kit_dff.md`, `reports/kit_compare.md`, datasheets |
 | `make datasheets` | `doc/datasheets/<CELL>.md` from the committed Liberty, pictures in `build/datasheets/` |
 | `make char_speed` | our characterizer next to CharLib (installed in `build/charlib_venv`), `reports/char_speed.md` |
 | `make picture` | `build/png/<CELL>.png` |
+| `make demo-smoke` | the ORFS platform of our cells (`build/demo/platform`, from `demo/platform` and `tech/row.py`) proven on a routed block of a few hundred cells: OpenROAD DRC, kit DRC and LVS, OpenSTA at the three corners, `reports/demo_smoke.md` |
+| `make demo` | the demonstrator block (`demo/demo.v`, `demo.sdc`, `demo.upf`, `config.mk`): PECLRX -> 1.2 V logic -> 3.3 V TX data with HEADER_HV-gated PECL supply, isolation and a retained mode register, routed by ORFS on our platform, kit DRC and LVS, OpenSTA, standby/retention simulations on the extracted netlists: `reports/demo.md`, `doc/datasheets/DEMO.md` |
 | `make speed` | the 2-core wall time of `make`, into `reports/signoff.md` |
 
 ## Where a cell's files are
@@ -34,14 +41,14 @@ limits a step to some cells.
 | view | place |
 |---|---|
 | schematic (hand-written) | `cdl/<CELL>.cdl` |
-| layout source | generator named in `swpecl/cells/__init__.py` (`inverters.py`, `ties.py`, `fillers.py`), primitives in `swpecl/layout.py` |
+| layout source | generator named in `swpecl/cells/__init__.py` (`swpecl/cells/<family>.py`), primitives in `swpecl/layout.py`, multi-stage cells on the gate matrix `swpecl/matrix.py` |
 | layout | `build/gds/<CELL>.gds` |
 | LEF / Verilog | `lib/lef/swpecl.lef` (with the kit's `sg13g2_tech.lef`), `lib/verilog/swpecl.v` |
 | Liberty | `lib/liberty/swpecl_<corner>.lib` (`make char`; characterizer in `swpecl/char/`) |
 | datasheet | `doc/datasheets/<CELL>.md` |
 | extracted netlist | `build/pex/<CELL>.spice` |
-| bench | `swpecl/bench.py`, judged in `swpecl/signoff/bench.py` |
-| sign-off results | `reports/signoff.md`, `reports/kit_compare.md`, `reports/kit_inv1.md`, `reports/kit_dff.md`, `reports/char_speed.md` |
+| bench | `swpecl/bench.py`, judged in `swpecl/signoff/bench.py`; power-management cells in `swpecl/signoff/{isolation,switches,shifters,retention}.py` |
+| sign-off results | `reports/signoff.md`, `reports/pm_cells.md`, `reports/kit_compare.md`, `reports/kit_inv1.md`, `reports/kit_dff.md`, `reports/char_speed.md` |
 | row template | `tech/row.py`, `tech/ROW_TEMPLATE.md`, `tech/swpecl_rules.drc` |
 
 ## Liberty
@@ -57,9 +64,24 @@ written as they stand. `make test` checks that OpenSTA and Yosys read the files 
 warning, lints them against the CDL (`python -m swpecl.char.lint`), re-simulates 3 points of 3
 cells per corner (2 %), and runs an OpenSTA SDF through the Verilog in Icarus.
 Flip-flops and latches get clock- (enable-) to-Q, clear, transparent D-to-Q, setup, hold,
-recovery, removal and minimum pulse width (`swpecl/char/seq.py`); until our retention cells
-exist, these benches are proven on the kit's `sg13g2_dfrbp_1` and `sg13g2_dlhq_1` against the
-kit's own Liberty (`reports/kit_dff.md`, `tests/test_seq.py`).
+recovery, removal and minimum pulse width (`swpecl/char/seq.py`), benches proven on the kit's
+`sg13g2_dfrbp_1` and `sg13g2_dlhq_1` against the kit's own Liberty (`reports/kit_dff.md`,
+`tests/test_seq.py`) and used on our retention cells.
+
+## PECL blocks
+
+Each block has the files of a cell (`cdl/<BLOCK>.cdl`, `build/gds/<BLOCK>.gds` with its
+prBoundary at the origin, `lib/lef/<BLOCK>.lef`, `lib/verilog/<BLOCK>.v`,
+`lib/liberty/<BLOCK>_<corner>.lib`, `doc/datasheets/<BLOCK>.md`); the generator is
+`swpecl/blocks/<block>.py`, the benches `swpecl/blocks/<block>_bench.py`, signed off by
+`python -m swpecl.blocks.signoff <BLOCK>` (kit DRC `--no_density`, kit LVS, kpex 2.5D).
+
+| block | what | measured (extracted) |
+|---|---|---|
+| PECLRX | complementary-differential receiver (Boni Fig. 11), hysteresis, enable, single-ended mode, 1.2 V output | [reports/peclrx.md](reports/peclrx.md), design [doc/peclrx_design.md](doc/peclrx_design.md) |
+| PECLTX | switched-voltage driver with dynamic biasing, BP/BN pulsers, correction loop (Fig. 5, 6) | [reports/pecltx.md](reports/pecltx.md), design [doc/pecltx_design.md](doc/pecltx_design.md) |
+| BIASREP | 10x replica bias with on-chip references (Fig. 8) | the same |
+| R_TR, TERM50 | replica resistor, on-chip 50 ohm termination | `python -m swpecl.blocks.r_tr`, `python -m swpecl.blocks.term50` |
 
 ## Cells
 
@@ -82,4 +104,18 @@ rings; TAP ties them to the rails). Status from the last `make`:
 | FILL2 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL2.md)) |
 | FILL4 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL4.md)) |
 | FILL8 | CORE SPACER | pass | pass (in a row) | pass | 3 ([datasheet](doc/datasheets/FILL8.md)) |
+| AOBUF_X2 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/AOBUF_X2.md)) |
+| ISOLO_X1 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/ISOLO_X1.md)) |
+| ISOHI_X1 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/ISOHI_X1.md)) |
+| HEADER_LV_X2 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/HEADER_LV_X2.md)) |
+| HEADER_LV_X4 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/HEADER_LV_X4.md)) |
+| HEADER_LV_X8 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/HEADER_LV_X8.md)) |
+| FOOTER_LV_X4 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/FOOTER_LV_X4.md)) |
+| LSHV_X1 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/LSHV_X1.md)) |
+| HEADER_HV_X4 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/HEADER_HV_X4.md)) |
+| HEADER_HV_X8 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/HEADER_HV_X8.md)) |
+| HEADER_HV_X16 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/HEADER_HV_X16.md)) |
+| RDFFR_X1 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/RDFFR_X1.md)) |
+| RDFFR_X2 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/RDFFR_X2.md)) |
+| RLAT_X1 | CORE | pass | pass | pass | 3 ([datasheet](doc/datasheets/RLAT_X1.md)) |
 <!-- cells:end -->
