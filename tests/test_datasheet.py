@@ -2,18 +2,23 @@
 from __future__ import annotations
 
 import re
-import shutil
 
+from swpecl.blocks import BLOCKS
 from swpecl.cells import CELLS
 from swpecl.char.datasheet import DOC, LIB_DIR, generate
 
 
+# pages the blocks' and the demonstrator's own generators write beside the cells' pages
+OTHER_PAGES = {f"{b}.md" for b in BLOCKS} | {"DEMO.md"}
+
+
 def test_datasheets_are_fresh(tmp_path):
-    """A stale page (Liberty remade, datasheets not) fails here: rerun `make datasheets`."""
+    """A stale page (Liberty remade, datasheets not) fails here: rerun `make datasheets`;
+    so does a page left behind by a cell that is gone."""
     made = generate(tmp_path, pictures_too=False)
     for path in made:
         assert path.read_text() == (DOC / path.name).read_text(), f"{path.name} is stale"
-    assert {p.name for p in DOC.glob("*.md")} == {p.name for p in made}
+    assert {p.name for p in DOC.glob("*.md")} - OTHER_PAGES == {p.name for p in made}
 
 
 def scale_inv_x1_rise(text: str, k: float) -> str:
@@ -31,9 +36,9 @@ def scale_inv_x1_rise(text: str, k: float) -> str:
 def test_changed_liberty_changes_the_datasheet(tmp_path):
     """Twin of the freshness check: INV_X1's cell_rise 10 % slower gives a different page."""
     libs = tmp_path / "lib"
-    shutil.copytree(LIB_DIR, libs)
-    for f in libs.glob("*.lib"):
-        f.write_text(scale_inv_x1_rise(f.read_text(), 1.1))
+    libs.mkdir()
+    for f in LIB_DIR.glob("swpecl_*.lib"):      # the cells' Liberty, not the blocks'
+        (libs / f.name).write_text(scale_inv_x1_rise(f.read_text(), 1.1))
     out = tmp_path / "doc"
     generate(out, [CELLS["INV_X1"]], lib_dir=libs, pictures_too=False)
     new, old = ((d / "INV_X1.md").read_text().splitlines() for d in (out, DOC))
