@@ -463,18 +463,7 @@ def tiles_of(dev: Dev, phase: float, ma: dict[str, float]) -> list[Tile]:
 
 
 # --- placement and routing --------------------------------------------------------------------
-@dataclass
-class Placed:
-    tile: Tile
-    dx: float
-    dy: float
-    mirror: bool
-
-    def x(self, x: float) -> float:
-        return snap(x + self.dx)
-
-    def y(self, y: float) -> float:
-        return snap((-y if self.mirror else y) + self.dy)
+Placed = RX.Placed               # a tile at (dx, dy), mirrored for the top row: PECLRX's
 
 
 def assign_columns(tile: Tile, phase: float) -> None:
